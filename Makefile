@@ -1,0 +1,62 @@
+# GYRA build: xschem netlists, the d_cosim decoder library and the decoder's gate netlist.
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BUILD     := build
+LEAVES    := gyra_unit gyra_cell_u gyra_cell_b8 gyra_cell_b4 gyra_cell_b2 gyra_cell_b1 gyra_bias gyra_drv
+NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+COSIM     := $(BUILD)/cosim/gyra_dec_cosim.so
+GATES     := $(BUILD)/synth/gyra_dec.spice
+RTL       := rtl/gyra_dec.sv
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists cosim gates patterns test check-scripts signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists cosim gates patterns
+
+netlists: $(NETLISTS)
+cosim: $(COSIM)
+gates: $(GATES)
+patterns: $(BUILD)/patterns/levels.vec
+
+# xschem leaves
+# xschem wants a ~/.xschem folder, so it runs with a HOME of its own inside the build.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem/home/.xschem
+	HOME=$(abspath $(BUILD)/xschem/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+
+# d_cosim library
+# vlnggen names its output after a .v source, so a .sv source gives '.so', which is renamed here.
+$(COSIM): rtl/gyra_dec_cosim.sv $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
+# decoder gate netlist
+$(GATES): $(RTL) scripts/synth_dec.tcl scripts/gates_to_spice.tcl
+	@mkdir -p $(@D)
+	HD_LIB=$(HD_LIB) yosys -q -l $(@D)/yosys.log -c scripts/synth_dec.tcl
+	tclsh scripts/gates_to_spice.tcl $(@D)/gyra_dec.v $(HD_SPICE) gyra_dec > $@
+
+# bench code patterns
+$(BUILD)/patterns/levels.vec: scripts/patterns.tcl
+	tclsh scripts/patterns.tcl $(@D)
+
+test: all check-scripts signoff
+
+check-scripts:
+	tclsh tests/run_tests.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

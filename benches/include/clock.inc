@@ -1,0 +1,12 @@
+* GYRA bench clock: 200 MHz at the CLK pin through a kit buffer, and the decoder's copy
+
+* pin clock, low at the start so the driver latches take a defined state
+vclksrc clksrc 0 pulse(0 {vddd} {tclk0} 100p 100p 2.4n 5n)
+xbufclk clksrc 0 0 vbench vbench clk sky130_fd_sc_hd__buf_8
+
+* decoder clock
+* The copy runs tadv ahead of the pin clock, which cancels the bridge and buffer delays on the
+* decoder outputs, so DIN crosses mid-supply tdec after the CLK pin.
+vclkcopy clkcopy 0 pulse(0 {vddd} {tclk0-tadv} 100p 100p 2.4n 5n)
+aclkcopy [clkcopy] [clkdig] clock_bridge
+.model clock_bridge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1e-12 fall_delay=1e-12

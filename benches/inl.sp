@@ -1,0 +1,38 @@
+* GYRA static linearity: 256 codes in one DC sweep with CLK low, so every driver latch is transparent
+.param rng=1
+
+* supplies and reference
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vvbench vbench 0 {vddd}
+iiref vdda iref 100u
+riref vdda iref 10meg
+
+* range and clock pins through kit buffers
+vrngsrc rngsrc 0 {rng*vddd}
+xbufrng rngsrc 0 0 vbench vbench rng sky130_fd_sc_hd__buf_2
+vclksrc clksrc 0 0
+xbufclk clksrc 0 0 vbench vbench clk sky130_fd_sc_hd__buf_8
+
+* outputs
+rloadp vdda ioutp 50
+cloadp ioutp 0 2p
+rloadn vdda ioutn 50
+cloadn ioutn 0 2p
+
+* code levels through kit buffers
+vcode code 0 0
+.include include/static_code.inc
+
+.include include/dac.inc
+
+.dc vcode 0 255 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vdiff = v(ioutn) - v(ioutp)
+let code = v(code)
+wrdata inl.dat code vdiff
+.endc

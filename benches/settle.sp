@@ -1,0 +1,38 @@
+* GYRA settling: full-scale steps 0 to 255 and back at 200 MS/s, 4 mA range
+.param rng=1 tclk0=4.9n tadv=0
+.include include/supplies.inc
+.include include/clock.inc
+.include include/decoder.inc
+.include include/dac.inc
+.include include/align.inc
+
+astimulus [stim0 stim1 stim2 stim3 stim4 stim5 stim6 stim7 stim8] stimulus
+.model stimulus d_source input_file="$ROOT/build/patterns/settle.vec"
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(ioutp) v(ioutn) v(xdut.vbn) v(b0) v(t14)
+
+* alignment run
+tran 20p 16n
+meas tran clk_rise3 when v(clk)={vddd/2} rise=3
+meas tran din_rise when v(b0)={vddd/2} rise=1
+let advance = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
+alterparam tadv = $&advance
+reset
+
+* main run
+tran 10p 118n
+meas tran clk_rise3 when v(clk)={vddd/2} rise=3
+meas tran din_rise when v(b0)={vddd/2} rise=1
+let rise_err = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
+if abs(rise_err) > 25e-12
+  echo "Error: DIN crosses mid-supply more than 25 ps away from tdec after the CLK pin"
+end
+
+let vdiff = v(ioutn) - v(ioutp)
+let clk = v(clk)
+let vbn = v(xdut.vbn)
+wrdata settle.dat vdiff clk vbn
+.endc

@@ -1,0 +1,130 @@
+GYRA design review findings
+===========================
+
+The plan was reviewed before any design work, and a second set of cases was raised from the plan and
+the specification afterwards. Both were worked by reading and hand calculation, not by simulation.
+Every finding below holds for the plan as written. The table gives the failing case, its severity, what
+the design does about it, and the test or run that covers it. Where that test belongs to a part that is
+not built yet, the last column says so, and the item stands on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The SFDR budget did not close. A cell at a 40 kohm floor gives HD3 = Z_L N/(8 Z) of about
+       52 dBc, and 0.3 LSB of INL added in phase brings the model to about 48 dBc.
+     - misses a limit
+     - Switched impedance of at least 200 kohm at 100 MHz per unary cell, nominal INL of at most
+       0.1 LSB, skew of at most 2 ps, and the zero-order-hold droop counted in the budget.
+     - The zout bench prints the switched impedance (zout_switched_kohm) beside its row.
+       The sfdr rows come with the real-number model, which is not built yet.
+   * - F2
+     - With about 0.15 pF of source drain capacitance per unary cell there is no zone-3 plateau
+       below about 1.3 GHz, and eq. 16 and eq. 24 of the 130-nm DAC paper ask for opposite
+       cascode lengths.
+     - weakens margin
+     - Cascode length at the eq. 24 bound, switch overdrive from the cell's impedance at 95 MHz,
+       as the 130-nm DAC paper does in section III-C. The design note gives the numbers.
+     - Cell AC run (cell_ac bench) plotted in the design note, and the zout row. The sfdr rows
+       come later with the model.
+   * - F3
+     - The first zout bench measured the 50 ohm load (0.74 kohm), and without the load IOUTP had
+       no DC path.
+     - blocks a row
+     - AC current into the load node, a 0 V source in series with IOUTP, Y_core = I/V(IOUTP).
+     - zout row, and the known-answer case tests/cases/zout_rc.sp (an RC in place of the core) in
+       ``make check-scripts``.
+   * - F4
+     - At ss_hot the low mobility raises every V_DSAT, so the stack is short of headroom, and a
+       high driver crossing makes X rise.
+     - weakens margin
+     - Headroom budget at both slow corners with the X excursion subtracted, X moves at most 60 mV,
+       operating-point table at all four corners.
+     - The design note's operating-point table (cell_ac at four corners). The settle and zout rows
+       run at ss_hot and ss_cold in every sign-off run, and stand pending until the corners are
+       closed.
+   * - F5
+     - A stock flow cannot hold the decoder's outputs within 1.0 ns at ss.
+     - misses a limit
+     - tdec at ss is 1.5 ns and the flow window is 0.2 to 1.5 ns. The latch opens 2.5 ns after the
+       rising edge, so setup keeps about 1 ns.
+     - The function and settle rows run at ss with tdec = 1.5 ns now. The slack rows come with the
+       decoder's flow, which is not built yet.
+   * - F6
+     - A row without samples loads the plain model sections, so the model would see equal unit
+       currents, and separate block and transistor runs would not share a draw.
+     - breaks the specification
+     - The model bench takes cell currents, switched impedance and the 32-code sweep from one
+       ngspice session on the whole netlist, with 4 fixed-seed samples at every corner.
+     - sfdr and model_error rows, which come with the model (not built yet).
+   * - F7
+     - VBN carries about 30 pF and recovers with a time constant of 18 to 36 ns, so kick-back
+       cannot settle within 1 ns.
+     - weakens margin
+     - The kick is an amplitude budget: VBN at most 0.1 mV per full-scale step with no added
+       decoupling, VBC at most 1 mV. A range toggle shows full scale settling within 1 us.
+     - The settle bench prints vbn_peak_mv. The bias_dc bench runs the range toggle
+       (rng_settle_ns). The datasheet, which comes later, will carry both.
+   * - F8
+     - The power deck ignored {rng}, the model bench would print 4 mA figures at rng = 0, and a deck
+       writing {tdec} would get seconds.
+     - blocks two rows
+     - Every deck uses {rng}, {vddd} and {tdec*1e-9}.
+     - power_4ma and power_1ma rows. The model bench's use of SIGNOFF_RNG comes with the model.
+   * - F9
+     - The d_cosim decoder draws no current, so the power rows left the decoder out.
+     - row not measured as named
+     - The power bench simulates the decoder's kit-cell gate netlist on VDDD.
+     - power rows.
+   * - F10
+     - Bare devices in the array's SPICE made it a leaf, and leaves must be xschem schematics.
+     - breaks the specification
+     - The xschem leaf gyra_unit, instantiated once per unit by spice/gyra_array.spice.
+     - The file layout now. LVS of the drawn core comes with the layout (not built yet).
+   * - F11
+     - About 285 CPU-minutes per CI pass against 240.
+     - misses the CI budget
+     - Per-run budgets, whole-DAC transients of at most 1.5 us, the INL sweep as one DC sweep with
+       CLK low. The suggested INL run with ideal sources in place of the drivers was not taken,
+       because no ideal source may stand in for an analog block.
+     - The measured CI time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - No row checked full-scale current. With levels judged against the endpoint line, a range pin
+       that fails to add its mirror legs (1 mA in the 4 mA range), or a current that collapses in all
+       cells at a slow corner, passes every row.
+     - misses the specification
+     - The levels bench also judges every level against the fixed ideal line of the selected range
+       (1.569 or 0.392 mV per LSB, zero at code 127.5), and the bias is designed to hold IREP within
+       0.3 % at tt so that this fits inside 1 LSB.
+     - The project's own rows full_scale_typical (tt) and full_scale (every corner) on
+       levels.level_ideal_err_lsb.
+   * - R2
+     - Applying all of tdec to the d_cosim outputs and then adding a bridge edge and a buffer delivers
+       DIN later than tdec, so the latch's hold margin at ff_split was never exercised.
+     - weakens a test
+     - The decoder's clock is a copy of the CLK source advanced by the bridge and buffer delays, as
+       measured in a short first run of each deck, so DIN crosses mid-supply tdec after the CLK pin.
+     - The levels and settle decks measure that delay in the main run and stop with an error when it
+       is more than 25 ps away from tdec.
