@@ -5,7 +5,12 @@
 + IOUTP IOUTN VSSA
 
 * array
-xarray VBN U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 B3 B2 B1 B0 VSSA gyra_array
+xarray VBN REP U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 B3 B2 B1 B0 VSSA gyra_array
+
+* replica cascode
+* The replica's own cascode holds its drains at the cells' V(CS), so the mirror copies IREP
+* into every unit at the same drain voltage.
+xcellr REP VBC VBN VSSA gyra_cell_r
 
 * unary cells: thermometer bit k steers U(k+1) through SP(k+4) and SN(k+4)
 xcellu1 U1 VBC SP4 SN4 IOUTP IOUTN VSSA gyra_cell_u
@@ -52,6 +57,7 @@ cwireb1 B1 VSSA 40f
 cwireb2 B2 VSSA 40f
 cwireb3 B3 VSSA 40f
 cwirevbn VBN VSSA 500f
+cwirerep REP VSSA 40f
 cwirevbc VBC VSSA 100f
 cwireoutp IOUTP VSSA 200f
 cwireoutn IOUTN VSSA 200f
