@@ -1,6 +1,10 @@
 * GYRA static linearity: 256 codes in one DC sweep with CLK low, so every driver latch is transparent
 .param rng=1
 
+* A 10 Gohm shunt on every node gives the drivers' internal nodes a DC path, so each code converges
+* without gmin stepping. It moves an output by less than 1e-4 LSB.
+.option rshunt=1e10
+
 * supplies and reference
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}

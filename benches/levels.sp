@@ -1,5 +1,8 @@
 * GYRA levels: code ramp and 16-code pattern at 200 MS/s through the d_cosim decoder
 .param rng=1 tclk0=4.9n tadv=0
+
+* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
+.option klu bypass=1 method=gear
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc
@@ -15,7 +18,7 @@ set wr_vecnames
 save v(clk) v(ioutp) v(ioutn) v(b0) v(t14)
 
 * alignment run
-tran 20p 16n
+tran 100p 16n
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
@@ -25,7 +28,7 @@ alterparam tadv = $&advance
 reset
 
 * main run
-tran 20p 1383n
+tran 100p 1383n
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3

@@ -1,5 +1,8 @@
 * GYRA power: codes 0 and 255 alternating at 200 MS/s, decoder as its kit-cell gate netlist on VDDD
 .param rng=1 tclk0=4.9n
+
+* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
+.option klu bypass=1 method=gear
 .include include/supplies.inc
 
 * pin clock
@@ -31,7 +34,7 @@ xdec b3 b2 b1 b0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
 
 .control
 save v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 20p 196n
+tran 100p 196n
 * thirty whole periods after the start-up cycles
 let power = -(v(vdda)*i(vvdda) + v(vddd)*i(vvddd))*1e3
 meas tran power_mw avg power from=40n to=190n

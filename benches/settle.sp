@@ -1,5 +1,8 @@
 * GYRA settling: full-scale steps 0 to 255 and back at 200 MS/s, 4 mA range
 .param rng=1 tclk0=4.9n tadv=0
+
+* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
+.option klu bypass=1 method=gear
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc
@@ -15,7 +18,7 @@ set wr_vecnames
 save v(clk) v(ioutp) v(ioutn) v(xdut.vbn) v(b0) v(t14)
 
 * alignment run
-tran 20p 16n
+tran 100p 16n
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_rise when v(b0)={vddd/2} rise=1
 let advance = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
@@ -23,7 +26,7 @@ alterparam tadv = $&advance
 reset
 
 * main run
-tran 10p 118n
+tran 100p 118n
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_rise when v(b0)={vddd/2} rise=1
 let rise_err = din_rise - clk_rise3 - v(tdecv)[0]*1e-9

@@ -26,8 +26,8 @@ proc main {bench folder} {
         }
         inl {
             lassign [measure::inl [measure::table [file join $folder inl.dat] {code vdiff}]] inl dnl
-            puts "inl_lsb = [format %.4f $inl]"
-            puts "dnl_lsb = [format %.4f $dnl]"
+            puts "inl_lsb = [format %.5f $inl]"
+            puts "dnl_lsb = [format %.5f $dnl]"
         }
         settle {
             set columns [measure::table [file join $folder settle.dat] {time vdiff clk vbn}]
