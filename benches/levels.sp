@@ -15,7 +15,7 @@ astimulus [stim0 stim1 stim2 stim3 stim4 stim5 stim6 stim7 stim8] stimulus
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(ioutp) v(ioutn) v(b0) v(t14)
+save v(vddd) v(tdecv) v(clk) v(ioutp) v(ioutn) v(b0) v(t14)
 
 * alignment run
 tran 100p 16n
