@@ -13,7 +13,7 @@ RTL       := rtl/gyra_dec.sv
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns test check-scripts signoff clean
+.PHONY: all netlists cosim gates patterns test check-scripts signoff ramp plots gnuplot clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates patterns
@@ -57,6 +57,22 @@ check-scripts:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# plots need gnuplot, from Debian where it is missing
+gnuplot:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+
+# main job: the whole DAC at tt in the 4 mA range, and a plot of its ramp
+ramp: all gnuplot
+	rm -rf $(BUILD)/ramp
+	signoff sim signoff/gyra.toml levels --corner tt --at rng=1 --out $(BUILD)/ramp
+	gnuplot -e "run='$(BUILD)/ramp/spec/levels/tt_rng_1.0'; out='doc/ramp.png'" scripts/plots/ramp.gp
+
+# design-note plots
+plots: all gnuplot
+	rm -rf $(BUILD)/plots
+	signoff sim signoff/gyra.toml cell_ac --corner tt --schematic --out $(BUILD)/plots
+	gnuplot -e "run='$(BUILD)/plots/spec/cell_ac/tt'; out='doc/cell_zones.png'" scripts/plots/cell_zones.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -29,6 +29,7 @@ vcode code 0 0
 .include include/static_code.inc
 
 .include include/dac.inc
+.include include/nodeset.inc
 
 .dc vcode 0 255 1
 

@@ -34,8 +34,8 @@ xdec b3 b2 b1 b0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
 
 .control
 save v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 100p 196n
-* thirty whole periods after the start-up cycles
+tran 100p 146n
+* twenty whole periods after the start-up cycles
 let power = -(v(vdda)*i(vvdda) + v(vddd)*i(vvddd))*1e3
-meas tran power_mw avg power from=40n to=190n
+meas tran power_mw avg power from=40n to=140n
 .endc

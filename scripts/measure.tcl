@@ -139,8 +139,9 @@ proc measure::by_code {levels} {
     return $result
 }
 
-# worst error against the endpoint line through the mean levels of codes 0 and 255, in LSB
-proc measure::endpoint_error {levels} {
+# error of every sample against the endpoint line through the mean levels of codes 0 and 255,
+# in LSB, as a list of {code error}
+proc measure::endpoint_errors {levels} {
     set means [measure::by_code $levels]
     foreach end {0 255} {
         if {![dict exists $means $end]} { error "no level for code $end, so there is no endpoint line" }
@@ -151,9 +152,13 @@ proc measure::endpoint_error {levels} {
     set errors {}
     foreach pair $levels {
         lassign $pair code level
-        lappend errors [expr {($level - $zero - $code * $lsb) / $lsb}]
+        lappend errors [list $code [expr {($level - $zero - $code * $lsb) / $lsb}]]
     }
-    return [measure::worst $errors]
+    return $errors
+}
+
+proc measure::endpoint_error {levels} {
+    return [measure::worst [lmap pair [measure::endpoint_errors $levels] {lindex $pair 1}]]
 }
 
 # worst error against the fixed ideal line of the range: lsb volts per code, zero at code 127.5

@@ -21,6 +21,13 @@ proc main {bench folder} {
             set codes [measure::codes [file join $root build patterns levels.codes]]
             set levels [measure::sampled_levels $columns $codes $::period [setting SIGNOFF_VDDD]]
             puts "level_err_lsb = [format %.4f [measure::endpoint_error $levels]]"
+            # per-sample errors for the plots
+            set handle [open [file join $folder levels_errors.dat] w]
+            puts $handle "code level_v endpoint_error_lsb"
+            foreach pair $levels error [measure::endpoint_errors $levels] {
+                puts $handle "[lindex $pair 0] [lindex $pair 1] [lindex $error 1]"
+            }
+            close $handle
             set lsb [measure::ideal_lsb [setting SIGNOFF_RNG]]
             puts "level_ideal_err_lsb = [format %.4f [measure::ideal_error $levels $lsb]]"
         }

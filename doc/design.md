@@ -1,0 +1,157 @@
+# GYRA design note
+
+This note explains how the first transistor-level cut of GYRA is sized and why. Every number in it comes
+from a schematic simulation (no layout exists yet), and each names the bench and corner that gave it.
+Block benches run through `signoff sim signoff/gyra.toml BENCH --corner CORNER`, and those that read
+device parameters need `--schematic`.
+
+## Signal path
+
+The decoder registers the code at CLK rising. Its 19 outputs reach the drivers about tdec later
+(0.7 ns at tt), while CLK is still high, so the driver latches hold. At CLK falling the latches open and
+every switch pair moves together. The unary cell k (U1 to U15) is steered by thermometer bit k−1 through
+SP(k+3) and SN(k+3). Binary bits 0 to 3 drive the cells of 1, 2, 4 and 8 units through SP0 to SP3.
+
+| Block | Where | Contents |
+|---|---|---|
+| gyra_unit | xschem | one nfet_01v8, W = 7 um, L = 4 um |
+| gyra_array | spice, generated | 255 units in groups, a 16-unit replica, 89 dummies, 18 × 20 places |
+| gyra_cell_u | xschem | cascode of 16 fingers (1.5/0.3 um) and a switch pair of 16 fingers per side (1.0/0.15 um) |
+| gyra_cell_b8 to b1 | xschem | the same switch fingers, the unused ones wired as dummies, and a cascode of w fingers |
+| gyra_cell_r | xschem | the replica's own 16-finger cascode |
+| gyra_bias | xschem, generated | self-cascoded NMOS mirror legs on IREF, low-VT PMOS mirrors from VDDA, VBC replica |
+| gyra_drv | xschem, generated | clock buffer, PMOS pass-gate latch with weak keepers, cross-coupled NOR stage, output inverters |
+| gyra_core, gyra | spice | array, 19 cells, replica cascode, estimated wire loads; 19 drivers and the bias |
+
+## Unit source and matching
+
+We size the unit by the Pelgrom relation (the 130-nm DAC paper, eq. 1). The kit gives
+σ(V_T) = 3.356 mV·um/√(WL) for nfet_01v8 and no β term, so σ(I)/I = 2σ(V_T)/V_ov. The overdrive is lowest
+in the 1 mA range. With W = 7 um and L = 4 um (28 um²) the unit runs at V_ov = 0.132 V there, which gives
+σ(I_LSB)/I_LSB = 2 × 3.356 mV / (√28 × 0.132 V) = 0.96 %, inside the 1 % budget that keeps INL below
+0.5 LSB at 3σ. In the 4 mA range the same unit carries four times the current at V_ov = 0.269 V. We
+chose a wider unit than the plan's 20 um² so that this overdrive stays low enough for the slow corners.
+The 271 active units put about 30 pF of gate on VBN, as planned.
+
+## Zone-3 sizing of the switched cell
+
+The defining technique is to set the cascode length and switch overdrive from the zone-3 relations of
+the 130-nm DAC paper, section III-A, applied as that paper does in section III-C. The array's drain
+capacitance C0 is large (293 fF per unary cell, 16 unit drains plus the cascode source and 40 fF of
+wiring), so the cell's impedance has no zone-3 plateau below 1 GHz and is capacitive at 95 MHz. The
+switched impedance is then A_sw/(ω(C1 + C0/A_casc)), and we size for at least 200 kohm at 100 MHz.
+
+| Quantity (tt, 4 mA, cell_ac bench) | Value |
+|---|---|
+| V_GS − V_T of source, cascode and switch | 0.269 V, 0.133 V, 0.051 V (the model's effective switch overdrive is 0.073 V) |
+| Eq. 24 bound, 4 (V_gst,casc/V_gst,sw)² L_min | 4.05 um (2.06 um with the effective overdrive) |
+| Cascode overlap against switch gate capacitance (the meaning of eq. 23) | 5.9 fF against 12.4 fF |
+| C0 on CS, C1 on X | 293 fF, 56 fF |
+| A_sw, A_casc | 16.4, 56.7 |
+| Predicted switched impedance at 100 MHz | 425 kohm |
+| Simulated switched impedance at 100 MHz | 424 kohm |
+
+The switch runs in moderate inversion, so the square-law bound of eq. 24 is loose. What eq. 23 really
+asks is that the cascode's gate-drain overlap stays small against the switch's gate capacitance, and at
+L = 0.3 um it is already half of it. We therefore placed the cascode length at that bound. A sweep of the
+cascode length with an earlier switch size gave 543, 669 and 395 kohm at 0.15, 0.3 and 0.8 um, so 0.3 um
+is also the best length. The switch is at minimum length, and its 1.0 um fingers come from the ss_cold
+headroom (doc/failures/cell-switch-headroom.md).
+
+The switch source X is one uncontacted diffusion island per LSB slice, shared by the cascode drain and
+both switch sources, so the schematic gives these junctions the island's area split by gate width. Note
+that X is the most sensitive node of the cell: 100 fF of wiring on X in place of 2 fF drops the switched
+impedance from 424 to 164 kohm, so the layout must keep metal off it.
+
+![Unary cell impedance into IOUTP](cell_zones.png)
+
+The plot (cell_ac bench, tt, 4 mA, schematic, `make plots`) shows the zones. The cell is resistive at
+about 27 Mohm up to about 300 kHz, where C0 takes over (zone 2), and falls at 20 dB per decade from there:
+4.1 Mohm at 10 MHz, 424 kohm at 100 MHz and 43 kohm at 1 GHz for the switched impedance.
+
+## Operating points
+
+The cell_ac bench holds the outputs at VDDA − 0.2 V, the worst code, and takes VBC from a copy of the
+bias block's replica on an ideal V(CS) reference. Margins are V_DS − V_DSAT in mV, and the figure in
+brackets has the 60 mV excursion of X subtracted.
+
+| Corner (cell_ac, schematic) | V(X) | V(CS) | VBC | Source | Cascode | Switch | Switch V_T |
+|---|---|---|---|---|---|---|---|
+| tt, 4 mA | 0.860 | 0.346 | 1.230 | 109 | 373 (313) | 644 (584) | 0.887 |
+| ss_cold, 4 mA | 0.633 | 0.341 | 1.270 | 130 | 161 (101) | 693 (633) | 0.924 |
+| ss_hot, 4 mA | 0.663 | 0.342 | 1.240 | 72 | 156 (96) | 635 (575) | 0.873 |
+| ff_split, 4 mA | 1.061 | 0.350 | 1.189 | 83 | 559 (499) | 247 (187) | 0.840 |
+| tt, 1 mA | 0.956 | 0.241 | 1.001 | 111 | 631 (571) | 733 (673) | 0.895 |
+
+At ff_split the switch stays saturated because its threshold with body effect (0.840 V) is well above
+the 0.56 V that VDDD − VDDA + 0.2 V asks for. At both slow corners the source and the cascode keep more
+than 50 mV after the X excursion is subtracted.
+
+## Bias
+
+IREF enters a self-cascoded NMOS input (W = 2/4 um under W = 16/2 um, both gates on IREF), which needs
+only about 0.4 V of drain voltage. NMOS legs of the same finger copy 5/16 of IREF always and 15/16 more
+when RNG is high, so the 4 mA range is exactly four times the 1 mA range. RNG switches an NMOS leg only,
+because a VDDD-level gate cannot turn off a PMOS on VDDA. The PMOS mirrors are pfet_01v8_lvt, because the
+plain pfet_01v8 needs about 1.25 V of gate drive at this current density and leaves no headroom at
+1.62 V (doc/failures/bias-pfet-headroom.md). They source IREP = 16 I_LSB into the replica.
+
+The replica's 16 units sit under their own 16-finger cascode (gyra_cell_r), so their drains are at the
+cells' V(CS) and the mirror copies IREP into every unit at the same drain voltage. Without it the
+replica's drains were at V_GS (0.80 V) while the array's were at 0.35 V, and full scale came out 2.4 %
+low at 4 mA and 2.9 % low at 1 mA.
+
+VBC comes from a replica stack, a diode-connected cascode finger on four triode unit replicas whose
+gates are on VBN, fed by a PMOS leg that follows RNG. It puts CS about 0.1 V above the unit's V_DSAT in
+each range and tracks the corners. VBC carries 14.6 pF of the kit's MIM capacitor. There is no feedback
+amplifier and no self-biased loop, so no stability or start-up check applies.
+
+| bias_dc bench, schematic | IREP error | V(CS) margin | Bias power | RNG settling to 0.5 LSB |
+|---|---|---|---|---|
+| tt, 4 mA | +0.079 % | 110 mV | 318 uW | 109 ns |
+| tt, 1 mA | +0.095 % | 109 mV | 102 uW | 109 ns |
+| ss_hot, 4 mA | −0.358 % | 120 mV | 282 uW | 121 ns |
+| ff_split, 4 mA | +0.194 % | 75 mV | 285 uW | 116 ns |
+
+These errors include about +0.09 % from the 10 Mohm that the bench puts across its IREF source.
+
+## Driver
+
+The driver follows the latch and low-crossing driver of the 130-nm DAC paper, section IV-C. A two-stage
+local clock buffer drives two PMOS pass gates, which write the true and complement data into a latch of
+weak keepers while CLK is low. A cross-coupled pair of NOR gates with weak series pull-ups lets each of its
+outputs rise only after the other has fallen, which lowers the crossing of its own pair. The output
+inverters turn that into a high crossing at the switch gates, so both switches conduct for a moment and X
+stays put (make-before-break). A dummy inverter balances the loads of the true and complement data
+nodes, which had made the delay depend on the data (doc/failures/drv-data-skew.md).
+
+| drv_tran bench, schematic | tt | ss_hot | ff_split |
+|---|---|---|---|
+| CLK falling to SP/SN crossing, rising and falling bit | 0.348 / 0.349 ns | 0.495 / 0.497 ns | 0.260 / 0.260 ns |
+| Crossing, as a share of VDDD | 0.985 | 0.993 | 0.969 |
+| Worst 10–90 % edge at the switch gates | 128 ps | 174 ps | 111 ps |
+| X excursion, down and up | 25 / 47 mV | 19 / 57 mV | 38 / 64 mV |
+| Power per driver, clock share included | 54 uW | 44 uW | 69 uW |
+
+The edge at ss_hot (174 ps against 150 ps) and the rise of X at ff_split (64 mV against 60 mV) miss
+their budgets. These are budgets of the plan, not rows of the specification, and they are left for the
+corner work. A hold test with DIN changing 0.15 ns after CLK rising disturbs SP and SN by less than
+0.3 mV at every corner run.
+
+## Whole DAC at tt
+
+WHOLE_DAC
+
+## Decoder and benches
+
+rtl/gyra_dec.sv decodes D[7:4] into 15 thermometer bits and passes D[3:0] through one AND level with
+RST_N, which matches the last level of the thermometer decode, before 19 identical flops with an
+asynchronous active-low reset. Yosys maps it to 48 sky130_fd_sc_hd cells, and scripts/gates_to_spice.tcl
+turns that netlist into a SPICE subcircuit with supplies for the power bench.
+
+The levels and settle benches run the decoder as a d_cosim model with its outputs delayed by tdec, then
+through 100 ps bridges and one kit buffer each, as the decoder's flops would drive the drivers. The
+decoder is clocked from a copy of the CLK source advanced by the bridge and buffer delays, which a short
+first run of each deck measures, so DIN crosses mid-supply tdec after the CLK pin. The main run measures
+that delay again and stops with an error when it is more than 25 ps off, so the latch's hold margin is
+tested at the tdec of every corner.
