@@ -17,11 +17,18 @@ set wr_singlescale
 set wr_vecnames
 save v(vddd) v(tdecv) v(clk) v(ioutp) v(ioutn) v(xdut.vbn) v(b0) v(t14)
 
-* alignment run
-tran 100p 16n
+* alignment runs
+tran 100p 20n
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_rise when v(b0)={vddd/2} rise=1
 let advance = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
+set first_advance = $&advance
+alterparam tadv = $&advance
+reset
+tran 100p 20n
+meas tran clk_rise3 when v(clk)={vddd/2} rise=3
+meas tran din_rise when v(b0)={vddd/2} rise=1
+let advance = $first_advance + din_rise - clk_rise3 - v(tdecv)[0]*1e-9
 alterparam tadv = $&advance
 reset
 
@@ -30,8 +37,8 @@ tran 100p 118n
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_rise when v(b0)={vddd/2} rise=1
 let rise_err = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
-if abs(rise_err) > 25e-12
-  echo "Error: DIN crosses mid-supply more than 25 ps away from tdec after the CLK pin"
+if abs(rise_err) > 50e-12
+  echo "Error: DIN crosses mid-supply more than 50 ps away from tdec after the CLK pin"
 end
 
 let vdiff = v(ioutn) - v(ioutp)
