@@ -125,6 +125,8 @@ Second review
        DIN later than tdec, so the latch's hold margin at ff_split was never exercised.
      - weakens a test
      - The decoder's clock is a copy of the CLK source advanced by the bridge and buffer delays, as
-       measured in a short first run of each deck, so DIN crosses mid-supply tdec after the CLK pin.
-     - The levels and settle decks measure that delay in the main run and stop with an error when it
-       is more than 25 ps away from tdec.
+       measured in two short runs at the start of each deck, so DIN crosses mid-supply tdec after the
+       CLK pin at every corner.
+     - The levels and settle decks measure that delay in the main run and stop with an error when a
+       rising or falling DIN is more than 50 ps away from tdec. A rising and a falling DIN differ by
+       about 30 ps through the kit buffer, so the check cannot be tighter.

@@ -151,7 +151,9 @@ turns that netlist into a SPICE subcircuit with supplies for the power bench.
 
 The levels and settle benches run the decoder as a d_cosim model with its outputs delayed by tdec, then
 through 100 ps bridges and one kit buffer each, as the decoder's flops would drive the drivers. The
-decoder is clocked from a copy of the CLK source advanced by the bridge and buffer delays, which a short
-first run of each deck measures, so DIN crosses mid-supply tdec after the CLK pin. The main run measures
-that delay again and stops with an error when it is more than 25 ps off, so the latch's hold margin is
-tested at the tdec of every corner.
+decoder is clocked from a copy of the CLK source advanced by the bridge and buffer delays, which two short
+runs at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main run
+measures that delay again and stops with an error when a rising or falling DIN is more than 50 ps off, so
+the latch's hold margin is tested at the tdec of every corner. The copy has 1 ps edges because an XSPICE
+bridge sees a threshold crossing only at a simulator time point, and with a 100 ps edge the instant it
+reported moved with the time step, which made the first calibration miss by up to 50 ps.
