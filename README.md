@@ -26,10 +26,33 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with
 junction areas and estimated wire loads), at the typical corner, from the run named beside it. Nothing
-is drawn or extracted yet, and the real-number model is not built yet. The other corners are run by
-every sign-off run, and their figures are in its report; they are not closed yet.
+is drawn or extracted yet, and the real-number model is not built yet. Every sign-off run covers the
+other corners too, and their figures follow the table.
 
-RESULTS_TABLE
+| Row (limit) | 4 mA range | 1 mA range | Run, source |
+|---|---|---|---|
+| function_typical: worst level error against the endpoint line, ramp and 16-code pattern at 200 MS/s (at most 1 LSB) | 0.152 LSB | 0.170 LSB | levels bench, tt, schematic |
+| full_scale_typical: the same against the ideal line of the range (at most 1 LSB, own row) | 0.147 LSB | 0.234 LSB | levels bench, tt, schematic |
+| inl, nominal (at most 0.8 LSB) | 0.0002 LSB | 0.0004 LSB | inl bench, tt, schematic |
+| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB) | 0.12 LSB | 0.22 LSB | inl bench, tt, schematic |
+| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 0.98 ns | | settle bench, tt, schematic |
+| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −86.6 dB | | psrr bench, tt, schematic |
+| psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −62.3 dB | | psrr bench, tt, schematic |
+| zout, unary cell at 100 MHz (at least 20 kohm) | 49.5 kohm | | zout bench, tt, schematic |
+| switched impedance at 100 MHz, 15/\|Y(240) − Y(0)\| (no row, 200 kohm budget) | 402 kohm | | zout bench, tt, schematic |
+| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.20 mW | 3.24 mW | power bench, tt, schematic |
+| sfdr, model_error | not built | not built | the model comes later |
+
+All figures are from the sign-off run `signoff run signoff/gyra.toml` at commit 0cd4b92, in a clean
+clone (2026-12-19). The same run met every row above at ss_cold, ss_hot and ff_split too, with the
+function row at 0.91 LSB at worst (ss_hot, 1 mA), settling at 1.21 ns at worst (ss_cold), zout at
+46.8 kohm at worst (ss_hot) and supply gain at −60.4 dB at worst (VDDD, ff_split). The own row
+full_scale misses at ss_hot (1.03 and 1.22 LSB) and stands on the pending list.
+
+![Code ramp and 16-code pattern at tt, 4 mA](doc/ramp.png)
+
+The plot is the levels bench at tt in the 4 mA range from that run (schematic), drawn by
+scripts/plots/ramp.gp, which `make ramp` runs.
 
 The limits come from the specification. The project's own rows full_scale_typical and full_scale hold
 every level to the fixed ideal line of its range, because the locked rows judge levels against the
@@ -42,7 +65,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make ramp` | builds everything and runs the whole DAC at tt in the 4 mA range through a code ramp and a 16-code pattern at 200 MS/s, then plots it to doc/ramp.png (about RAMP_TIME of CPU time) |
+| `make ramp` | builds everything and runs the whole DAC at tt in the 4 mA range through a code ramp and a 16-code pattern at 200 MS/s, then plots it to doc/ramp.png (about 20 minutes of CPU time) |
 | `bash .ci/run` | installs what the build and tests use, then runs `make test` |
 
 `make test` builds the netlists, the d_cosim library and the decoder's gate netlist, runs the tests of
@@ -59,7 +82,9 @@ sky130A kit under $PDK_ROOT, which the machine's image provides. `.ci/run` insta
 rsync from Debian where they are missing, and stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-CI_TIME
+The sign-off run of commit 0cd4b92 in a clean clone took 38 minutes of wall time on 8 cores
+(276 CPU-minutes). The whole-DAC levels runs take about 20 CPU-minutes each against a budget of 5, the
+power runs about 5 minutes and the INL sweeps about a minute and a half.
 
 ## Layout of the project
 

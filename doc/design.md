@@ -138,9 +138,32 @@ their budgets. These are budgets of the plan, not rows of the specification, and
 corner work. A hold test with DIN changing 0.15 ns after CLK rising disturbs SP and SN by less than
 0.3 mV at every corner run.
 
-## Whole DAC at tt
+## Whole DAC
 
-WHOLE_DAC
+The sign-off run of commit 0cd4b92 (`signoff run signoff/gyra.toml` in a clean clone) gives these
+figures on the schematic. The corner columns show the worst of both ranges, and of the 20 fixed-seed
+samples where the row has them.
+
+| Figure | tt | ss_cold | ss_hot | ff_split |
+|---|---|---|---|---|
+| Level error against the endpoint line, 4 mA / 1 mA | 0.152 / 0.170 LSB | 0.126 / 0.131 LSB | 0.713 / 0.910 LSB | 0.460 / 0.784 LSB |
+| Level error against the ideal line, 4 mA / 1 mA | 0.147 / 0.234 LSB | 0.988 / 0.444 LSB | 1.219 / 1.030 LSB | 0.836 / 0.525 LSB |
+| Nominal INL, 4 mA / 1 mA | 0.0002 / 0.0004 LSB | 0.0001 / 0.0003 LSB | 0.0007 / 0.0004 LSB | 0.0002 / 0.0008 LSB |
+| Settling to 0.5 LSB | 0.98 ns | 1.21 ns | 1.16 ns | 0.85 ns |
+| VBN peak move in a full-scale step | 0.33 mV | 0.34 mV | 0.38 mV | 0.24 mV |
+| zout, switched impedance | 49.5, 402 kohm | 47.5, 409 kohm | 46.8, 376 kohm | 48.9, 302 kohm |
+
+The worst INL of the 20 mismatch samples at tt is 0.12 LSB in the 4 mA range and 0.22 LSB in the
+1 mA range, and the worst supply gain over all samples and corners is −74.0 dB from VDDA and −60.4 dB
+from VDDD. Power at tt is 9.20 mW in the 4 mA range and 3.24 mW in the 1 mA range.
+
+Three things stand out for the corner work. First, at ss_hot the level error drifts by up to 0.9 LSB
+between 100 and 250 ns, after the warm-up steps, which is about 1 % of full scale. The cause is not
+found yet. Together with IREP sitting 0.36 % low there, it takes the ideal-line error over 1 LSB, and
+the project's full_scale row stands on the pending list. Second, VBN moves by 0.24 to 0.38 mV in a
+full-scale step, against the plan's budget of 0.1 mV. Third, the driver misses two of the plan's own
+budgets at the corners (the 150 ps edge at ss_hot and the 60 mV X excursion at ff_split), while every
+row of the specification is met.
 
 ## Decoder and benches
 
