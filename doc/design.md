@@ -1,9 +1,10 @@
 # GYRA design note
 
-This note explains how the first transistor-level cut of GYRA is sized and why. Every number in it comes
-from a schematic simulation (no layout exists yet), and each names the bench and corner that gave it.
-Block benches run through `signoff sim signoff/gyra.toml BENCH --corner CORNER`, and those that read
-device parameters need `--schematic`.
+GYRA steers 255 equal unit currents, grouped into 15 unary cells of 16 units and binary cells of 8, 4, 2
+and 1, between two outputs that return through 50 ohm to VDDA. The sizes below are those of the first
+transistor-level cut. Every number comes from a schematic simulation (no layout exists yet) and names the
+bench and corner that gave it. Block benches run through `signoff sim signoff/gyra.toml BENCH --corner
+CORNER`, and those that read device parameters need `--schematic`.
 
 ## Signal path
 
@@ -72,8 +73,10 @@ about 27 Mohm up to about 300 kHz, where C0 takes over (zone 2), and falls at 20
 ## Operating points
 
 The cell_ac bench holds the outputs at VDDA − 0.2 V, the worst code, and takes VBC from a copy of the
-bias block's replica on an ideal V(CS) reference. Margins are V_DS − V_DSAT in mV, and the figure in
-brackets has the 60 mV excursion of X subtracted.
+bias block's replica on an ideal V(CS) reference. Its VBN comes from a plain diode-connected replica, so
+the cell carries 2.4 % less than IREP in this bench (244.9 uA at tt), while the core's replica has its own
+cascode (see Bias). Margins are V_DS − V_DSAT in mV, and the figure in brackets has the 60 mV excursion of X
+subtracted.
 
 | Corner (cell_ac, schematic) | V(X) | V(CS) | VBC | Source | Cascode | Switch | Switch V_T |
 |---|---|---|---|---|---|---|---|
