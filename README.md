@@ -83,8 +83,9 @@ rsync from Debian where they are missing, and stops with a message if one of the
 Plots need gnuplot (Debian's gnuplot-nox).
 
 The sign-off run of commit 0cd4b92 in a clean clone took 38 minutes of wall time on 8 cores
-(276 CPU-minutes). The whole-DAC levels runs take about 20 CPU-minutes each against a budget of 5, the
-power runs about 5 minutes and the INL sweeps about a minute and a half.
+(276 CPU-minutes). In that run, with every core busy, a levels run took 25 minutes against a budget of 5,
+an INL sweep 1.2 minutes against 1, a power run 4.3 minutes, a settle run 2.1 minutes and a zout run
+8 seconds.
 
 ## Layout of the project
 
