@@ -82,7 +82,8 @@ sky130A kit under $PDK_ROOT, which the machine's image provides. `.ci/run` insta
 rsync from Debian where they are missing, and stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-The sign-off run of commit 0cd4b92 in a clean clone took 38 minutes of wall time on 8 cores
+`bash .ci/run` in a clean clone of commit 154ac03, with an empty HOME, took 2332 s (39 minutes) of wall
+time on 8 cores and ended SIGNOFF OPEN. The sign-off run of commit 0cd4b92 before it took 38 minutes
 (276 CPU-minutes). In that run, with every core busy, a levels run took 25 minutes against a budget of 5,
 an INL sweep 1.2 minutes against 1, a power run 4.3 minutes, a settle run 2.1 minutes and a zout run
 8 seconds.
