@@ -1,7 +1,6 @@
 * Starting guesses for the bias and core nodes, by range
-* ngspice solves every point of a DC sweep from scratch in the kit's HSPICE-compatible mode, and from
-* its default start the bias needs gmin stepping at each point in the 1 mA range. These guesses put
-* Newton close to the answer, so each point converges directly. They move no result.
+* From ngspice's default start the bias needs gmin stepping in the 1 mA range. These guesses put Newton
+* close to the answer, so the first code of the sweep converges directly. They move no result.
 
 .nodeset v(xdut.vbn)={0.67+0.139*rng}
 .nodeset v(xdut.vbc)={0.99+0.236*rng}
