@@ -20,8 +20,8 @@ SP(k+3) and SN(k+3). Binary bits 0 to 3 drive the cells of 1, 2, 4 and 8 units t
 | gyra_cell_u | xschem | cascode of 16 fingers (1.5/0.3 um) and a switch pair of 16 fingers per side (1.0/0.15 um) |
 | gyra_cell_b8 to b1 | xschem | the same switch fingers, the unused ones wired as dummies, and a cascode of w fingers |
 | gyra_cell_r | xschem | the replica's own 16-finger cascode |
-| gyra_bias | xschem, generated | self-cascoded NMOS mirror legs on IREF, low-VT PMOS mirrors from VDDA, VBC replica |
-| gyra_drv | xschem, generated | clock buffer, PMOS pass-gate latch with weak keepers, cross-coupled NOR stage, output inverters |
+| gyra_bias | xschem | self-cascoded NMOS mirror legs on IREF, low-VT PMOS mirrors from VDDA, VBC replica |
+| gyra_drv | xschem | clock buffer, PMOS pass-gate latch with weak keepers, cross-coupled NOR stage, output inverters |
 | gyra_core, gyra | spice | array, 19 cells, replica cascode, estimated wire loads; 19 drivers and the bias |
 
 ## Unit source and matching
