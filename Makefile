@@ -5,7 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BUILD     := build
-LEAVES    := gyra_unit gyra_cell_u gyra_cell_r gyra_cell_b8 gyra_cell_b4 gyra_cell_b2 gyra_cell_b1 gyra_bias gyra_drv
+LEAVES    := gyra_unit gyra_slice gyra_cell_r gyra_bias gyra_drv
 NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM     := $(BUILD)/cosim/gyra_dec_cosim.so
 GATES     := $(BUILD)/synth/gyra_dec.spice

@@ -1,7 +1,8 @@
 * GYRA unary cell on its 16 units: operating point and output impedance, on and off
 
 .include build/xschem/gyra_unit.spice
-.include build/xschem/gyra_cell_u.spice
+.include build/xschem/gyra_slice.spice
+.include spice/gyra_cells.spice
 
 * range: rng=1 is 4 mA, rng=0 is 1 mA
 .param rng=1
@@ -99,12 +100,9 @@ xuoff16 csoff vbnoff 0 gyra_unit
 xcelloff csoff vbcoff 0 vddd ioutpoff ioutnoff 0 gyra_cell_u
 
 * wire estimates
-* CS runs across the four quadrants to the cell. X has no metal, so only a fringe term is added,
-* reached through the cell's internal node name.
+* CS runs across the four quadrants to the cell. X has no metal, so its junction is all it carries.
 cwirecson cson 0 40f
 cwirecsoff csoff 0 40f
-cwirexon xcellon.x 0 2f
-cwirexoff xcelloff.x 0 2f
 
 * loads, with IOUTP through a 0 V sense source
 * The ideal sinks carry the rest of full scale, so every output sits at VDDA - 0.2 V as at the worst code.
@@ -130,15 +128,15 @@ irestnoff ioutnoff 0 {239*ilsb}
 op
 
 * operating point of the on cell
-let vx = v(xcellon.x)
+let vx = v(xcellon.xs1.x)
 let vcs = v(cson)
 let vbc = v(vbcon)
 let vbn = v(vbnon)
 let vout = v(ioutpon)
 let icell_ua = 1e6 * i(vsenseon)
 let src_margin_mv = 1000 * (vcs - @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let casc_margin_mv = 1000 * (vx - vcs - @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_margin_mv = 1000 * (vout - vx - @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+let casc_margin_mv = 1000 * (vx - vcs - @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[vdsat])
+let sw_margin_mv = 1000 * (vout - vx - @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
 print vx vcs vbc vbn vout icell_ua src_margin_mv casc_margin_mv sw_margin_mv
 
 * margins with X moved 60 mV the wrong way during a transition
@@ -148,25 +146,25 @@ print casc_margin_dyn_mv sw_margin_dyn_mv
 
 * overdrives and the switch threshold that saturation at high VDDD needs
 let vgst_src = @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[vth]
-let vgst_casc = @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[vgs] - @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[vth]
-let vgst_sw = @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[vgs] - @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[vth]
-let vth_sw = @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[vth]
-let vgsteff_casc = @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[vgsteff]
-let vgsteff_sw = @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[vgsteff]
+let vgst_casc = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[vgs] - @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[vth]
+let vgst_sw = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vgs] - @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vth]
+let vth_sw = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vth]
+let vgsteff_casc = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[vgsteff]
+let vgsteff_sw = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vgsteff]
 print vgst_src vgst_casc vgst_sw vth_sw vgsteff_casc vgsteff_sw
 
 * zone-3 terms: gains, C0 on CS and C1 on X, and the impedance they predict at 100 MHz
-let a_sw = 1 + (@m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[gds]
-let a_casc = 1 + (@m.xcellon.xmc.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[gds]
+let a_sw = 1 + (@m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gds]
+let a_casc = 1 + (@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gds]
 let c_unit = @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[capbd] + @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xuon1.xm1.msky130_fd_pr__nfet_01v8[cgd])
-let c_cas_s = @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xmc.msky130_fd_pr__nfet_01v8[cgs])
+let c_cas_s = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgs])
 let c0_ff = 1e15 * (16 * c_unit + c_cas_s + 40f)
-let c_cas_d = @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[capbd] + @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xcellon.xmc.msky130_fd_pr__nfet_01v8[cgd])
-let c_sw_on = @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[cgs])
+let c_cas_d = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[capbd] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgd])
+let c_sw_on = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[cgs])
 let c_sw_off = @m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[cgs])
 let c1_ff = 1e15 * (c_cas_d + c_sw_on + c_sw_off + 2f)
-let c_switch_gate_ff = 1e15 * (c_sw_on - @m.xcellon.xmsp.msky130_fd_pr__nfet_01v8[capbs])
-let c_casc_overlap_ff = 1e15 * @m.xcellon.xmc.msky130_fd_pr__nfet_01v8[cgdo]
+let c_switch_gate_ff = 1e15 * (c_sw_on - @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[capbs])
+let c_casc_overlap_ff = 1e15 * @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgdo]
 let lcasc_bound_um = 4 * (vgst_casc / vgst_sw)^2 * 0.15
 let lcasc_bound_eff_um = 4 * (vgsteff_casc / vgsteff_sw)^2 * 0.15
 let overlap_ratio = c_casc_overlap_ff / c_switch_gate_ff
