@@ -30,22 +30,3 @@
 .nodeset v(xdut.xcore.b1)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.b2)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.b3)={0.24+0.1*rng}
-.nodeset v(xdut.xcore.xcellu1.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu2.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu3.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu4.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu5.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu6.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu7.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu8.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu9.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu10.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu11.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu12.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu13.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu14.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu15.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb8.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb4.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb2.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb1.x)={vddd-0.84-0.10*rng}
