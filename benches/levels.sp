@@ -46,13 +46,17 @@ meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_fall when v(t14)={vddd/2} fall=1
-let rise_err = din_rise - clk_rise2 - v(tdecv)[0]*1e-9
-let fall_err = din_fall - clk_rise3 - v(tdecv)[0]*1e-9
-if abs(rise_err) > 50e-12 | abs(fall_err) > 50e-12
-  echo "Error: DIN crosses mid-supply more than 50 ps away from tdec after the CLK pin"
-end
+let rise_err = abs(din_rise - clk_rise2 - v(tdecv)[0]*1e-9)
+let fall_err = abs(din_fall - clk_rise3 - v(tdecv)[0]*1e-9)
+let align_err_ps = 1e12 * (rise_err + fall_err + abs(rise_err - fall_err)) / 2
+print align_err_ps
 
+* A misaligned decoder writes no levels, so the rows of this bench fail rather than pass with a note.
 let vdiff = v(ioutn) - v(ioutp)
 let clk = v(clk)
-wrdata levels.dat vdiff clk
+if align_err_ps > 50
+  echo "Error: DIN crosses mid-supply more than 50 ps away from tdec after the CLK pin"
+else
+  wrdata levels.dat vdiff clk
+end
 .endc

@@ -1,5 +1,8 @@
 * GYRA supply rejection at mid-scale (code 128), 4 mA range, CLK low, every DIN tied to a rail
 
+* KLU for speed
+.option klu
+
 * supplies with their AC sources
 vvdda vdda 0 dc {vdd} ac 1
 vvddd vddd 0 dc {vddd} ac 0

@@ -36,13 +36,16 @@ reset
 tran 100p 118n
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_rise when v(b0)={vddd/2} rise=1
-let rise_err = din_rise - clk_rise3 - v(tdecv)[0]*1e-9
-if abs(rise_err) > 50e-12
-  echo "Error: DIN crosses mid-supply more than 50 ps away from tdec after the CLK pin"
-end
+let align_err_ps = 1e12 * abs(din_rise - clk_rise3 - v(tdecv)[0]*1e-9)
+print align_err_ps
 
+* A misaligned decoder writes no record, so the rows of this bench fail rather than pass with a note.
 let vdiff = v(ioutn) - v(ioutp)
 let clk = v(clk)
 let vbn = v(xdut.vbn)
-wrdata settle.dat vdiff clk vbn
+if align_err_ps > 50
+  echo "Error: DIN crosses mid-supply more than 50 ps away from tdec after the CLK pin"
+else
+  wrdata settle.dat vdiff clk vbn
+end
 .endc

@@ -1,5 +1,8 @@
 * GYRA output impedance at code 240 and code 0, 4 mA range, with a 0 V source in series with IOUTP
 
+* KLU for speed
+.option klu
+
 * supplies and reference
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
