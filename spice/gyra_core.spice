@@ -1,4 +1,4 @@
-* gyra_core: current-source array and the 19 switched cells, with estimated wire loads
+* gyra_core: current-source array, the 19 switched cells and the replica cascode (drawn in layout/gyra_core.tcl)
 
 .subckt gyra_core VBN VBC SP18 SP17 SP16 SP15 SP14 SP13 SP12 SP11 SP10 SP9 SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0
 + SN18 SN17 SN16 SN15 SN14 SN13 SN12 SN11 SN10 SN9 SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0
@@ -35,30 +35,4 @@ xcellb4 B2 VBC SP2 SN2 IOUTP IOUTN VSSA gyra_cell_b4
 xcellb2 B1 VBC SP1 SN1 IOUTP IOUTN VSSA gyra_cell_b2
 xcellb1 B0 VBC SP0 SN0 IOUTP IOUTN VSSA gyra_cell_b1
 
-* estimated wire loads until the core is drawn
-* Each source group is spread over four quadrants, so its route to the cell crosses the array.
-cwireu1 U1 VSSA 40f
-cwireu2 U2 VSSA 40f
-cwireu3 U3 VSSA 40f
-cwireu4 U4 VSSA 40f
-cwireu5 U5 VSSA 40f
-cwireu6 U6 VSSA 40f
-cwireu7 U7 VSSA 40f
-cwireu8 U8 VSSA 40f
-cwireu9 U9 VSSA 40f
-cwireu10 U10 VSSA 40f
-cwireu11 U11 VSSA 40f
-cwireu12 U12 VSSA 40f
-cwireu13 U13 VSSA 40f
-cwireu14 U14 VSSA 40f
-cwireu15 U15 VSSA 40f
-cwireb0 B0 VSSA 40f
-cwireb1 B1 VSSA 40f
-cwireb2 B2 VSSA 40f
-cwireb3 B3 VSSA 40f
-cwirevbn VBN VSSA 500f
-cwirerep REP VSSA 40f
-cwirevbc VBC VSSA 100f
-cwireoutp IOUTP VSSA 200f
-cwireoutn IOUTN VSSA 200f
 .ends gyra_core
