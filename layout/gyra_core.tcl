@@ -25,7 +25,7 @@ set band {
 set px 4.85
 set py 8.25
 set hs 2.85
-set band_shift 1.9
+set band_shift 2.13
 
 # bar tracks from the bottom of a block row (two tile rows)
 set unary_track {2.0 6.0 10.2 14.3}
@@ -47,7 +47,7 @@ proc label_at {text layer x y} {
 # ---- unit array ----
 
 # A unit has its gate vertical: source on the left, drain on the right, gate contact row below.
-# The drain is contacted over 0.84 um at its middle only, which keeps the source nets light.
+# The drain is contacted over 0.5 um at its middle only, which keeps the source nets light.
 
 set array_width [expr {$cols * $px}]
 set array_top [expr {$rows * $py}]
@@ -62,7 +62,7 @@ proc tap_row {y} {
     r psc 0.15 [expr {$y + 0.04}] [expr {$array_width - 0.15}] [expr {$y + 0.21}]
     r li 0.07 [expr {$y + 0.04}] [expr {$array_width - 0.07}] [expr {$y + 0.21}]
     r mcon 0.15 [expr {$y + 0.04}] [expr {$array_width - 0.15}] [expr {$y + 0.21}]
-    r m1 0 [expr {$y + 0.0}] [expr {$array_width + 3.0}] [expr {$y + 0.29}]
+    r m1 0 [expr {$y + 0.0}] [expr {$array_width + 3.5}] [expr {$y + 0.29}]
     for {set col 1} {$col < $cols} {incr col 2} {
         set x [tile_x $col]
         r v1 [expr {$x + 0.1}] [expr {$y + 0.015}] [expr {$x + 1.1}] [expr {$y + 0.275}]
@@ -90,8 +90,8 @@ proc unit {row col} {
     r m1 [expr {$x + 0.0}] [expr {$y + 0.88}] [expr {$x + 0.29}] [expr {$y + $py + 0.1}]
     # drain
     set yd [expr {$y + $drain_y}]
-    r ndc [expr {$x + 4.35}] [expr {$yd - 0.42}] [expr {$x + 4.52}] [expr {$yd + 0.42}]
-    r li [expr {$x + 4.35}] [expr {$yd - 0.5}] [expr {$x + 4.52}] [expr {$yd + 0.5}]
+    r ndc [expr {$x + 4.35}] [expr {$yd - 0.255}] [expr {$x + 4.52}] [expr {$yd + 0.255}]
+    r li [expr {$x + 4.35}] [expr {$yd - 0.335}] [expr {$x + 4.52}] [expr {$yd + 0.335}]
     r mcon [expr {$x + 4.35}] [expr {$yd - 0.085}] [expr {$x + 4.52}] [expr {$yd + 0.085}]
     r m1 [expr {$x + 4.28}] [expr {$yd - 0.16}] [expr {$x + 4.6}] [expr {$yd + 0.16}]
     if {$role($row,$col) eq "D"} {
@@ -312,8 +312,8 @@ proc slice {x0 y0 kind} {
     r li [expr {$x0 + 0.97}] [expr {$y0 + 1.12}] [expr {$x0 + 2.0}] [expr {$y0 + 1.29}]
     set left [expr {$x0 - 0.05}]
     set right [expr {$x0 + 1.55}]
-    set left_line [expr {$x0 - 1.25}]
-    set right_line [expr {$x0 + 2.75}]
+    set left_line [expr {$x0 - 1.675}]
+    set right_line [expr {$x0 + 3.175}]
     drain_contact $left $y0
     drain_contact $right $y0
     switch $kind {
@@ -397,15 +397,15 @@ foreach cell $band {
         slice $x0 $y0 $slice_role
     }
     # CS: the trunk runs on through the cell
-    r m4 [expr {$xg - 1.73}] [expr {$lowest($group) - 0.25}] [expr {$xg - 1.33}] [expr {$cell_top + 0.4}]
+    r m4 [expr {$xg - 1.695}] [expr {$lowest($group) - 0.25}] [expr {$xg - 1.365}] [expr {$cell_top + 0.4}]
     if {$kind eq "R"} {
         r m2 [expr {$x0 - 0.91}] [expr {$band_y - 2.9}] [expr {$x0 - 0.65}] [expr {$cell_top + 1.0}]
         r v1 [expr {$x0 - 0.91}] [expr {$band_y - 2.87}] [expr {$x0 - 0.65}] [expr {$band_y - 2.61}]
     } else {
         # output lines on met3, left and right, each rising to both buses and joining its own
         set sides [expr {$column % 2 ? {N P} : {P N}}]
-        foreach side $sides x [list [expr {$xg - 2.0}] [expr {$xg + 2.0}]] {
-            r m3 [expr {$x - 0.2}] [expr {$band_y + 1.03}] [expr {$x + 0.2}] [expr {$bus_y + 5.0}]
+        foreach side $sides x [list [expr {$xg - 2.425}] [expr {$xg + 2.425}]] {
+            r m3 [expr {$x - 0.325}] [expr {$band_y + 1.03}] [expr {$x + 0.325}] [expr {$bus_y + 5.0}]
             set yv [expr {$side eq "P" ? $bus_y + 0.2 : $bus_y + 3.2}]
             r v3 [expr {$x - 0.16}] $yv [expr {$x + 0.16}] [expr {$yv + 1.6}]
         }
@@ -419,8 +419,8 @@ foreach cell $band {
 }
 
 # output buses
-r m4 $band_left $bus_y $band_right [expr {$bus_y + 2.0}]
-r m4 $band_left [expr {$bus_y + 3.0}] $band_right [expr {$bus_y + 5.0}]
+r m4 [expr {$band_left - 1.0}] $bus_y [expr {$band_right + 1.0}] [expr {$bus_y + 2.0}]
+r m4 [expr {$band_left - 1.0}] [expr {$bus_y + 3.0}] [expr {$band_right + 1.0}] [expr {$bus_y + 5.0}]
 label_at IOUTP m4 [expr {($band_left + $band_right) / 2}] [expr {$bus_y + 1.0}]
 label_at IOUTN m4 [expr {($band_left + $band_right) / 2}] [expr {$bus_y + 4.0}]
 
