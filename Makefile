@@ -1,4 +1,4 @@
-# GYRA build: xschem netlists, the d_cosim decoder library and the decoder's gate netlist.
+# GYRA build: xschem netlists, the d_cosim decoder library, the decoder's gate netlist and the drawn core.
 
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,18 +10,22 @@ NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM     := $(BUILD)/cosim/gyra_dec_cosim.so
 GATES     := $(BUILD)/synth/gyra_dec.spice
 RTL       := rtl/gyra_dec.sv
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout/gyra_core.gds
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns test check-scripts signoff ramp plots gnuplot clean
+.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp plots gnuplot clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim gates patterns
+all: netlists cosim gates patterns layout
 
 netlists: $(NETLISTS)
 cosim: $(COSIM)
 gates: $(GATES)
 patterns: $(BUILD)/patterns/levels.vec
+layout: $(LAYOUT)
 
 # xschem leaves
 # xschem wants a ~/.xschem folder, so it runs with a HOME of its own inside the build.
@@ -45,6 +49,12 @@ $(GATES): $(RTL) scripts/synth_dec.tcl scripts/gates_to_spice.tcl
 	HD_LIB=$(HD_LIB) yosys -q -l $(@D)/yosys.log -c scripts/synth_dec.tcl
 	tclsh scripts/gates_to_spice.tcl $(@D)/gyra_dec.v $(HD_SPICE) gyra_dec > $@
 
+# drawn core: Magic paints it and writes the .mag beside the GDS
+$(LAYOUT): layout/gyra_core.tcl scripts/array_map.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gyra_core.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q "gyra_core written" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+
 # bench code patterns
 $(BUILD)/patterns/levels.vec: scripts/patterns.tcl
 	tclsh scripts/patterns.tcl $(@D)
@@ -67,6 +77,10 @@ ramp: all gnuplot
 	rm -rf $(BUILD)/ramp
 	signoff sim signoff/gyra.toml levels --corner tt --at rng=1 --out $(BUILD)/ramp
 	gnuplot -e "run='$(BUILD)/ramp/spec/levels/tt_rng_1.0'; out='doc/ramp.png'" scripts/plots/ramp.gp
+
+# picture of the drawn core; needs a python with the klayout module ($$PYTHON_EXE)
+layout_png: $(LAYOUT)
+	$(PYTHON) scripts/plots/layout.py $(LAYOUT) doc/gyra_core.png
 
 # design-note plots
 plots: all gnuplot

@@ -32,15 +32,16 @@ set unary_track {2.0 6.0 10.2 14.3}
 set binary_track {4.0 12.2}
 
 drc off
+units internal
 snap internal
 cellname rename (UNNAMED) gyra_core
 
 proc r {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 proc label_at {text layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $text c $layer
 }
 
@@ -421,8 +422,8 @@ foreach cell $band {
 # output buses
 r m4 [expr {$band_left - 1.0}] $bus_y [expr {$band_right + 1.0}] [expr {$bus_y + 2.0}]
 r m4 [expr {$band_left - 1.0}] [expr {$bus_y + 3.0}] [expr {$band_right + 1.0}] [expr {$bus_y + 5.0}]
-label_at IOUTP m4 [expr {($band_left + $band_right) / 2}] [expr {$bus_y + 1.0}]
-label_at IOUTN m4 [expr {($band_left + $band_right) / 2}] [expr {$bus_y + 4.0}]
+label_at IOUTP m4 [expr {$band_left - 0.5}] [expr {$bus_y + 1.0}]
+label_at IOUTN m4 [expr {$band_left - 0.5}] [expr {$bus_y + 4.0}]
 
 # replica drains to the array's VBN strap, on met1 through the channel
 r m1 [expr {$cell_x(R) - 0.75 - 0.94}] [expr {$band_y - 2.9}] [expr {$array_width + 1.5}] [expr {$band_y - 2.58}]
