@@ -66,12 +66,12 @@ proc tap_row {y} {
     r m1 0 [expr {$y + 0.0}] [expr {$array_width + 3.5}] [expr {$y + 0.29}]
     for {set col 1} {$col < $cols} {incr col 2} {
         set x [tile_x $col]
-        r v1 [expr {$x + 0.1}] [expr {$y + 0.015}] [expr {$x + 1.1}] [expr {$y + 0.275}]
-        r m2 [expr {$x + 0.05}] [expr {$y - 0.03}] [expr {$x + 1.15}] [expr {$y + 0.32}]
-        r v2 [expr {$x + 0.1}] [expr {$y + 0.005}] [expr {$x + 1.1}] [expr {$y + 0.285}]
-        r m3 [expr {$x + 0.05}] [expr {$y - 0.06}] [expr {$x + 1.15}] [expr {$y + 0.35}]
-        r v3 [expr {$x + 0.1}] [expr {$y - 0.015}] [expr {$x + 1.1}] [expr {$y + 0.305}]
-        r m4 [expr {$x + 0.0}] [expr {$y - 0.1}] [expr {$x + 1.2}] [expr {$y + 1.1}]
+        r v1 [expr {$x + 0.1}] [expr {$y + 0.015}] [expr {$x + 2.3}] [expr {$y + 0.275}]
+        r m2 [expr {$x + 0.05}] [expr {$y - 0.03}] [expr {$x + 2.35}] [expr {$y + 0.32}]
+        r v2 [expr {$x + 0.1}] [expr {$y + 0.005}] [expr {$x + 2.3}] [expr {$y + 0.285}]
+        r m3 [expr {$x + 0.05}] [expr {$y - 0.06}] [expr {$x + 2.35}] [expr {$y + 0.35}]
+        r v3 [expr {$x + 0.1}] [expr {$y - 0.015}] [expr {$x + 2.3}] [expr {$y + 0.305}]
+        r m4 [expr {$x + 0.0}] [expr {$y - 0.1}] [expr {$x + 2.4}] [expr {$y + 1.1}]
         r v4 [expr {$x + 0.01}] [expr {$y - 0.09}] [expr {$x + 1.19}] [expr {$y + 1.09}]
     }
 }
@@ -214,12 +214,12 @@ set lowest(B2) [expr {$y0 + $low}]
 set lowest(B1) [expr {$y0 + $high}]
 set lowest(B3) [expr {[block_bottom 2 bottom] + $low}]
 
-# VSSA: met5 straps over the array, a met5 bus along the bottom
+# VSSA: met5 straps over the array, a 10 um met5 bus along the bottom
 for {set col 1} {$col < $cols} {incr col 2} {
     set x [tile_x $col]
     r m5 [expr {$x - 0.9}] -4.0 [expr {$x + 2.1}] [expr {$array_top + 1.4}]
 }
-r m5 0 -4.0 $array_width -1.0
+r m5 0 -11.0 $array_width -1.0
 
 # VBN strap on the right
 r m2 [expr {$array_width + 1.0}] [expr {[tile_y 16] + 0.4}] [expr {$array_width + 1.5}] [expr {$array_top + 3.0}]
@@ -429,7 +429,7 @@ label_at IOUTN m4 [expr {$band_left - 0.5}] [expr {$bus_y + 4.0}]
 r m1 [expr {$cell_x(R) - 0.75 - 0.94}] [expr {$band_y - 2.9}] [expr {$array_width + 1.5}] [expr {$band_y - 2.58}]
 r v1 [expr {$array_width + 1.12}] [expr {$band_y - 2.87}] [expr {$array_width + 1.38}] [expr {$band_y - 2.61}]
 
-label_at VSSA m5 [expr {$array_width / 2}] -2.5
+label_at VSSA m5 [expr {$array_width / 2}] -6.0
 label_at VBN m2 [expr {$array_width + 1.25}] [expr {$array_top + 2.0}]
 label_at VBC m2 [expr {$band_left - 2.4}] [expr {$band_y + 10.0}]
 
