@@ -107,6 +107,7 @@ proc unit {row col} {
 for {set row 0} {$row < $rows} {incr row} {
     set y [tile_y $row]
     tap_row $y
+    # VBN line of the row, joined to the strap on the right
     if {$row > 0 && $row < $rows - 1} {
         r m1 0 [expr {$y + 0.43}] [expr {$array_width + 1.5}] [expr {$y + 0.715}]
         r v1 [expr {$array_width + 1.12}] [expr {$y + 0.44}] [expr {$array_width + 1.38}] [expr {$y + 0.7}]
@@ -121,8 +122,8 @@ tap_row $array_top
 
 # Each group's quarters are joined in both halves by a met3 bar, and its met4 trunk picks up both
 # bars and runs on through its cell. A riser on the drain side of each block column joins the two
-# units there to the bar. Unary and replica bars all run from the outermost quarters' risers, so
-# every such group carries the same metal.
+# units there to the bar. Unary bars all run between the outermost quarters' risers, so every unary
+# group carries the same metal; the replica's run on to its trunk at the end of the band.
 
 set band_y [expr {$array_top + 4.5}]
 set cell_top [expr {$band_y + 15 * $hs}]
@@ -130,7 +131,6 @@ set cell_top [expr {$band_y + 15 * $hs}]
 set column 0
 foreach cell $band {
     set group [lindex $cell 0]
-    set band_column($group) $column
     set cell_x($group) [expr {$band_shift + ($column + 0.5) * $px}]
     set trunk_x($group) [expr {$cell_x($group) - 1.53}]
     incr column

@@ -2,8 +2,8 @@
 
 GYRA steers 255 equal unit currents, grouped into 15 unary cells of 16 units and binary cells of 8, 4, 2
 and 1, between two outputs that return through 50 ohm to VDDA. The sizes below are those of the first
-transistor-level cut. Every number comes from a schematic simulation (no layout exists yet) and names the
-bench and corner that gave it. Block benches run through `signoff sim signoff/gyra.toml BENCH --corner
+transistor-level cut. Every number comes from a schematic simulation made before the core was drawn and
+names the bench and corner that gave it. The note on the drawn core gives the layout and its extracted figures. Block benches run through `signoff sim signoff/gyra.toml BENCH --corner
 CORNER`, and those that read device parameters need `--schematic`.
 
 ## Signal path
@@ -60,7 +60,8 @@ is also the best length. The switch is at minimum length, and its 1.0 um fingers
 headroom (doc/failures/cell-switch-headroom.md).
 
 The switch source X is one uncontacted diffusion island per LSB slice, shared by the cascode drain and
-both switch sources, so the schematic gives these junctions the island's area split by gate width. Note
+both switch sources, so the schematic gives each of these junctions a third of the drawn island's area and
+edge, as the extraction does. Note
 that X is the most sensitive node of the cell: 100 fF of wiring on X in place of 2 fF drops the switched
 impedance from 424 to 164 kohm, so the layout must keep metal off it.
 
