@@ -406,7 +406,7 @@ foreach cell $band {
         # output lines on met3, left and right, each rising to both buses and joining its own
         set sides [expr {$column % 2 ? {N P} : {P N}}]
         foreach side $sides x [list [expr {$xg - 2.425}] [expr {$xg + 2.425}]] {
-            r m3 [expr {$x - 0.325}] [expr {$band_y + 1.03}] [expr {$x + 0.325}] [expr {$bus_y + 5.0}]
+            r m3 [expr {$x - 0.2}] [expr {$band_y + 1.03}] [expr {$x + 0.2}] [expr {$bus_y + 5.0}]
             set yv [expr {$side eq "P" ? $bus_y + 0.2 : $bus_y + 3.2}]
             r v3 [expr {$x - 0.16}] $yv [expr {$x + 0.16}] [expr {$yv + 1.6}]
         }

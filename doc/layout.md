@@ -82,14 +82,14 @@ The capacitances are the sums of the wiring capacitors on each net in build/extr
 
 | Figure | Drawn | Budget |
 |---|---|---|
-| CS net of a unary cell | 61.8 to 72.7 fF, mean 66.9 fF (−7.6 %, +8.7 %) | at most 60 fF, all within ±10 % of the mean |
-| CS nets of the binary cells (B3, B2, B1, B0) and REP | 44.0, 33.5, 30.5, 20.9 and 66.8 fF | about the same as the unary ones |
-| IOUTP against IOUTN | 245.2 and 242.4 fF, 1.2 % apart | within 2 %, each at most 0.3 pF |
+| CS net of a unary cell | 61.4 to 72.3 fF, mean 66.5 fF (−7.6 %, +8.7 %) | at most 60 fF, all within ±10 % of the mean |
+| CS nets of the binary cells (B3, B2, B1, B0) and REP | 43.7, 33.1, 30.2, 20.6 and 66.4 fF | about the same as the unary ones |
+| IOUTP against IOUTN | 231.5 and 228.6 fF, 1.3 % apart | within 2 %, each at most 0.3 pF |
 | X island of a slice | no metal over any of the 304; fringe from the gates and contacts around it, 0.10 fF at most | no metal |
 | VSSA drop between any two units at 4 mA | 0.31 mV, or 0.36 mV with VSSA fed at the bus centre only | at most 0.5 mV |
 
 The unary CS nets are within their spread but all fifteen are above 60 fF, so that budget is not met.
-Trial extractions with parts of the script left out put the worst one (U12, 72.7 fF) at about 40 fF in its
+Trial extractions with parts of the script left out put the worst one (U12, 72.3 fF) at about 40 fF in its
 two bars with their risers and drains, 19 fF in its trunk across the array and 14 fF in its cell, where
 about 4 fF of it couples to the output line beside the CS line. The met5 VSSA straps alone add 5 to 7 fF to
 every group. The binary groups' trees are short by nature, so their CS nets stay lighter. The failure note on the
@@ -117,10 +117,10 @@ it stands on the pending list for that reason alone. The run ends SIGNOFF OPEN.
 
 | zout bench, extracted gyra_core | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
-| zout at code 240, 100 MHz (at least 20 kohm) | 53.06 kohm | 51.15 kohm | 50.50 kohm | 51.36 kohm |
-| switched impedance at 100 MHz | 1734 kohm | 1991 kohm | 1503 kohm | 577 kohm |
+| zout at code 240, 100 MHz (at least 20 kohm) | 54.33 kohm | 52.32 kohm | 51.65 kohm | 52.56 kohm |
+| switched impedance at 100 MHz | 1426 kohm | 1589 kohm | 1256 kohm | 539 kohm |
 
 The extracted netlist holds 1288 devices: the 360 units, each its own transistor with no m, and the 912
-slice fingers and 16 replica fingers. It carries 2948 wiring capacitors, 2.95 pF in all. The planted layout
+slice fingers and 16 replica fingers. It carries 2948 wiring capacitors, 2.93 pF in all. The planted layout
 fault, tests/faults/binary_riser_column.patch, draws one riser of the 2-unit binary cell in the wrong
 column and is caught by LVS, as is the slice schematic fault tests/faults/switch_finger_width.patch.

@@ -13,5 +13,5 @@ The units now stand with their gates vertical, which makes the array 97 um wide 
 Each drain is contacted over 0.5 um at its middle and joined to its neighbour in the block column by a
 met2 riser. The output lines sit on the cell boundaries and alternate between IOUTP and IOUTN, so the CS
 lines of ten cells run beside an IOUTP line and those of the other nine beside an IOUTN line. The unary CS
-nets are now 61.8 to 72.7 fF, within 10 % of their mean of 66.9 fF but still above 60 fF, and IOUTP and
-IOUTN are 245.2 and 242.4 fF. The note on the drawn core gives the remaining budget items.
+nets are now 61.4 to 72.3 fF, within 10 % of their mean of 66.5 fF but still above 60 fF, and IOUTP and
+IOUTN are 231.5 and 228.6 fF. The note on the drawn core gives the remaining budget items.
