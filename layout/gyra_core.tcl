@@ -3,7 +3,8 @@
 
 source scripts/array_map.tcl
 
-# slices of each cell kind, bottom to top: A active, S dummy, X dummy with its drains crossed
+# slices of each cell kind, bottom to top, as spice/gyra_cells.spice has them: A active, S dummy,
+# X dummy with its drains crossed
 array set slices {
     U  AAAAAAAAAAAAAAAA
     B8 AAAAAAAASSSSXXXX

@@ -85,10 +85,12 @@ The capacitances are the sums of the wiring capacitors on each net in build/extr
 | CS net of a unary cell | 61.4 to 72.3 fF, mean 66.5 fF (−7.6 %, +8.7 %) | at most 60 fF, all within ±10 % of the mean |
 | CS nets of the binary cells (B3, B2, B1, B0) and REP | 43.7, 33.1, 30.2, 20.6 and 66.4 fF | about the same as the unary ones |
 | IOUTP against IOUTN | 231.5 and 228.6 fF, 1.3 % apart | within 2 %, each at most 0.3 pF |
-| X island of a slice | no metal over any of the 304; fringe from the gates and contacts around it, 0.10 fF at most | no metal |
+| X island of a slice | 0.695 um², no li or metal over any of the 304; fringe from the gates and contacts around it, 0.10 fF at most | no metal |
 | VSSA drop between any two units at 4 mA | 0.31 mV, or 0.36 mV with VSSA fed at the bus centre only | at most 0.5 mV |
 
-The unary CS nets are within their spread but all fifteen are above 60 fF, so that budget is not met.
+`$PYTHON_EXE scripts/check_islands.py build/layout/gyra_core.gds` finds the 304 islands in the GDS and what
+lies over them. The unary CS nets are within their spread but all fifteen are above 60 fF, so that budget
+is not met.
 Trial extractions with parts of the script left out put the worst one (U12, 72.3 fF) at about 40 fF in its
 two bars with their risers and drains, 19 fF in its trunk across the array and 14 fF in its cell, where
 about 4 fF of it couples to the output line beside the CS line. The met5 VSSA straps alone add 5 to 7 fF to
