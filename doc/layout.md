@@ -88,14 +88,15 @@ The capacitances are the sums of the wiring capacitors on each net in build/extr
 | X island of a slice | 0.695 um², no li or metal over any of the 304; fringe from the gates and contacts around it, 0.10 fF at most | no metal |
 | VSSA drop between any two units at 4 mA | 0.31 mV, or 0.36 mV with VSSA fed at the bus centre only | at most 0.5 mV |
 
-`$PYTHON_EXE scripts/check_islands.py build/layout/gyra_core.gds` finds the 304 islands in the GDS and what
-lies over them. The unary CS nets are within their spread but all fifteen are above 60 fF, so that budget
-is not met.
+The figures hold for the drawing of commit aae02af and after. `$PYTHON_EXE scripts/check_islands.py
+build/layout/gyra_core.gds` finds the 304 islands in the GDS and what lies over them.
+
+The unary CS nets are within their spread, but all fifteen are above 60 fF, so that budget is not met.
 Trial extractions with parts of the script left out put the worst one (U12, 72.3 fF) at about 40 fF in its
 two bars with their risers and drains, 19 fF in its trunk across the array and 14 fF in its cell, where
-about 4 fF of it couples to the output line beside the CS line. The met5 VSSA straps alone add 5 to 7 fF to
-every group. The binary groups' trees are short by nature, so their CS nets stay lighter. The failure note on the
-source-net capacitance tells how the first drawing came out.
+about 4 fF of it couples to the output line beside the CS line. The met5 VSSA straps alone add 5 to 7 fF
+to every group. The binary groups' trees are short by nature, so their CS nets stay lighter. The failure
+note on the source-net capacitance tells how the first drawing came out.
 
 ### VSSA drop
 
@@ -112,7 +113,7 @@ joined at the middle of the 10 um bus only.
 
 ## Sign-off
 
-`signoff run signoff/gyra_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS,
+`signoff run signoff/gyra_core.toml` at commit aae02af passes DRC (the kit's KLayout deck and Magic's full rules) and LVS,
 and the zout row holds at every corner on the extracted core with the bias and drivers as schematics.
 Signoff counts that row as met on the schematic, because the bench also holds those two undrawn blocks, and
 it stands on the pending list for that reason alone. The run ends SIGNOFF OPEN.
@@ -126,3 +127,7 @@ The extracted netlist holds 1288 devices: the 360 units, each its own transistor
 slice fingers and 16 replica fingers. It carries 2948 wiring capacitors, 2.93 pF in all. The planted layout
 fault, tests/faults/binary_riser_column.patch, draws one riser of the 2-unit binary cell in the wrong
 column and is caught by LVS, as is the slice schematic fault tests/faults/switch_finger_width.patch.
+
+The whole DAC simulates this netlist in every bench of gyra.toml. Its settle bench at tt
+(`signoff sim signoff/gyra.toml settle --corner tt`) gives 1.08 ns to 0.5 LSB and a VBN peak of 0.31 mV,
+and took 4.1 CPU-minutes on one core against 3.3 with the core's schematic, which has every finger too.
