@@ -130,4 +130,5 @@ column and is caught by LVS, as is the slice schematic fault tests/faults/switch
 
 The whole DAC simulates this netlist in every bench of gyra.toml. Its settle bench at tt
 (`signoff sim signoff/gyra.toml settle --corner tt`) gives 1.08 ns to 0.5 LSB and a VBN peak of 0.31 mV,
-and took 4.1 CPU-minutes on one core against 3.3 with the core's schematic, which has every finger too.
+and took 4.3 CPU-minutes on one core, extraction included, against 3.5 with the core's schematic, which
+has every finger too.
