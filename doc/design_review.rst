@@ -127,6 +127,54 @@ Second review
      - The decoder's clock is a copy of the CLK source advanced by the bridge and buffer delays, as
        measured in two short runs at the start of each deck, so DIN crosses mid-supply tdec after the
        CLK pin at every corner.
-     - The levels and settle decks measure that delay in the main run and stop with an error when a
-       rising or falling DIN is more than 50 ps away from tdec. A rising and a falling DIN differ by
-       about 30 ps through the kit buffer, so the check cannot be tighter.
+     - The levels and settle decks measure that delay in the main run, print it as align_err_ps, and
+       write no record when a rising or falling DIN is more than 50 ps away from tdec, so the bench's
+       rows fail. A rising and a falling DIN differ by about 30 ps through the kit buffer, so the check
+       cannot be tighter. A settle run at tt with the advance forced 200 ps off failed its row (see the
+       CPU note).
+
+Third review
+------------
+
+After the first cut landed, the plan gained its sections on the drawn core, the model, the decoder's
+flow and CPU time, and a transistor-level tone showed a distortion that no budget had named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3
+     - CI may run on 2 cores and is refused past 120 minutes. The first cut took 287 CPU-minutes,
+       about 145 minutes on 2 cores, and the drawn core adds every slice finger to each run.
+     - misses a limit (CI)
+     - Device bypass off (it was also the largest error of the levels bench), trtol = 7, a looser
+       charge tolerance and a 500 ps maximum step in the levels bench, KLU in the INL sweep and the AC
+       benches, each compared against the slower setting first.
+     - The CPU note and the README's CPU table, from a CI run in a clean clone.
+   * - R4
+     - The plan drew one X island per slice while the cell schematic had one X for 16 fingers, so LVS
+       would compare 19 X nets with 304.
+     - blocks rows
+     - The xschem leaf gyra_slice (one cascode finger, two switch fingers, its own X with the island's
+       area and edge as drawn), placed 16 times in every cell, dummy slices included.
+     - LVS of gyra_core in signoff/gyra_core.toml, and the planted layout fault.
+   * - R5
+     - A model cell of current, delay and state-dependent admittance moves no charge when it switches.
+     - weakens a test
+     - Each model cell will carry its switch source charge.
+     - Comes with the real-number model, which is not built yet.
+   * - R6
+     - The flow's output window as first written let an output arrive 0.7 ns after the others.
+     - weakens a test
+     - The window as set_output_delay -max 3.5 and -min -0.2 against the 5 ns clock.
+     - Comes with the decoder's flow, which is not built yet.
+   * - R7
+     - The IR-drop budget watched VBN, which carries no current, instead of VSSA.
+     - weakens a test
+     - VSSA drop between any two units at most 0.5 mV at 4 mA, from the drawn straps.
+     - The drawn-core note: 0.31 mV by a nodal solve of the drawn straps, stacks and bus.

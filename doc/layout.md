@@ -107,7 +107,7 @@ and half of each unit beside it, 31.4 uA, through 7, 5, 5 and 1 cuts, or 2.39 oh
 same for every stack but the two at the array's edges. A 3 um met5 strap has 80 mohm per tile row, and
 its current grows by 31.4 uA at each of the 16 active rows, so the top active row sits
 0.080 ohm × 31.4 uA × (1 + 2 + … + 15) = 0.30 mV above the bottom one. The row straps add 16 uV between a
-unit at a stack and one midway. `python3 scripts/vssa_drop.py` solves the whole network (straps, stacks,
+unit at a stack and one midway. `tclsh scripts/vssa_drop.tcl` solves the whole network (straps, stacks,
 met5 and the bus) and gives a spread of 0.305 mV with VSSA joined along the bus and 0.361 mV with VSSA
 joined at the middle of the 10 um bus only.
 

@@ -1,0 +1,91 @@
+# CPU time of the benches
+
+The sign-off run is dominated by the eight levels runs (four corners, two ranges), then by the 48 INL
+sweeps and the 80 PSRR runs. This note records where a levels run spends its time and every bench
+setting that we compared, each against the slower setting on the same run, as the CPU budget of the
+plan asks. A setting is taken only if it moves no level or INL figure by more than 0.02 LSB and no
+settling time by more than 10 ps.
+
+## Where a levels run spends its time
+
+On the sliced schematic at tt (4 mA), the first 200 ns of the levels bench took 9117 time points and
+30797 Newton iterations, about 185 points per 5 ns cycle. Half of the points sat in two bursts, one at
+CLK falling (the switches and outputs) and one at CLK rising (every driver's clock buffer and latch),
+and about 50 per cycle came from the 100 ps maximum step between the bursts. Two things explain the
+density. ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is present (the decoder's d_cosim
+instance and its bridges), and its charge tolerance of 1e-14 C is the limit for every small node.
+
+## Device bypass
+
+Device bypass was on in every transient bench of the first cut. It turned out to be the largest error
+source of the levels bench. Against a run with reltol = 1e-4, the deck as it stood moved levels by up
+to 0.094 LSB, while the same deck with `bypass=0` stayed within 0.013 LSB. Bypass skips a device whose
+terminal voltages moved less than the tolerance, and the skipped charge shows up as a kick on VBN that
+decays with its 18 ns time constant. We therefore turned bypass off in the levels, settle and power
+benches. That fixes an error and is not a speed setting, so the later settings are measured against
+the deck with bypass off.
+
+## Settings compared on the levels bench
+
+Every row is the first 200 ns of the levels bench at tt in the 4 mA range on the sliced schematic
+(commit 803b502 plus the setting), compared at the 38 sampling instants of that window (90 % of each
+period after CLK falling). "Base" is the deck as it stood, with bypass on, and "bypass off" is the
+same deck with `bypass=0`. The last column compares with base plus `reltol=1e-4`.
+
+| Setting | Time points | Iterations | Largest move against base (LSB) | Against bypass off (LSB) | Against reltol = 1e-4 (LSB) |
+|---|---|---|---|---|---|
+| base (bypass on) | 9117 | 30797 | 0 | 0.093 | 0.094 |
+| base, reltol = 1e-4 | 18464 | 60827 | 0.094 | 0.013 | 0 |
+| base, 100 ps edges on the decoder's clock copy | 9179 | 30805 | 0.811 | 0.860 | 0.860 |
+| base, 500 ps maximum step | 8520 | 29678 | 0.125 | 0.121 | 0.123 |
+| base, abstol = 1e-9 | 9157 | 30446 | 0.071 | 0.112 | 0.115 |
+| base, abstol = 1e-9 and vntol = 1e-5 | 9214 | 30107 | 0.409 | 0.413 | 0.410 |
+| base, trtol = 3 | 6601 | 23156 | 0.357 | 0.309 | 0.296 |
+| base, trtol = 7 | 5299 | 19160 | 0.247 | 0.325 | 0.327 |
+| base, chgtol = 1e-13 | 5241 | 18716 | 0.229 | 0.191 | 0.191 |
+| base, chgtol = 1e-12 | 3856 | 14686 | 0.690 | 0.691 | 0.691 |
+| bypass off | 9068 | 30411 | 0.093 | 0 | 0.013 |
+| bypass off, trtol = 7 | 5257 | 18691 | 0.093 | 0.000 | 0.013 |
+| bypass off, chgtol = 1e-13 | 5179 | 18240 | 0.093 | 0.000 | 0.013 |
+| bypass off, trtol = 7, chgtol = 1e-13 | 3906 | 14198 | 0.093 | 0.000 | 0.013 |
+| bypass off, trtol = 7, chgtol = 1e-12 | 3692 | 13399 | 0.093 | 0.000 | 0.013 |
+| the same with trtol = 15 | 3692 | 13399 | 0.093 | 0.000 | 0.013 |
+| the same with reltol = 2e-3 | 3710 | 13337 | 0.093 | 0.000 | 0.013 |
+| bypass off, trtol = 7, chgtol = 1e-12, 250 ps maximum step | 2730 | 11271 | 0.093 | 0.001 | 0.013 |
+| bypass off, trtol = 7, chgtol = 1e-12, 500 ps maximum step | 2447 | 10578 | 0.093 | 0.001 | 0.013 |
+
+trtol is set with `set xtrtol=7` in the control section, because ngspice overrides the option when
+XSPICE devices are present. With bypass on, every looser setting moved levels by 0.07 to 0.8 LSB,
+because the bypass error then landed on other time points. With bypass off, none of them moved a level
+by more than 0.001 LSB. The levels bench takes the last row: bypass off, trtol = 7, chgtol = 1e-12 and a
+500 ps maximum step, with 2.9 times fewer iterations than base. Without bypass an iteration costs about
+30 % more, so the run takes about half the CPU time of base. The settle bench takes the same settings
+with the 100 ps maximum step kept, because its settling time is read between time points, and the power
+bench takes all of them.
+
+## INL and AC benches
+
+| Bench and setting (tt, 4 mA, sliced schematic) | CPU | Largest move |
+|---|---|---|
+| inl as it stood (Sparse 1.3, no bypass) | 166 s | |
+| inl with KLU | 80 s | 6e-9 LSB |
+| inl with KLU and bypass | 47 s | 3e-5 LSB (taken) |
+| inl with a Gray-code order of the sweep, one switch moving per step | 47 s | 6950 iterations against 6746, not taken |
+| psrr as it stood | 20.5 s | |
+| psrr with KLU | 14.4 s | none in the printed figures (taken) |
+| psrr with KLU and a 10 Gohm shunt on every node | 13.2 s | 0.12 dB, not taken |
+| zout as it stood | 13.7 s | |
+| zout with KLU | 11.9 s | none in the printed figures (taken) |
+
+The INL sweep needs about 26 Newton iterations per code however few switches move, because every step
+flips at least one buffer, latch and driver chain, and a sweep with nothing moving needs two. A PSRR run
+spends about 4 s reading the models and 3.6 s in each of its two AC analyses, most of which is the
+operating point found again by gmin stepping.
+
+## Decoder alignment check
+
+The levels and settle decks print align_err_ps, the distance of DIN's mid-supply crossing from tdec
+after the CLK pin, and write no record when it exceeds 50 ps. One settle run at tt with the decoder's
+clock advance forced 200 ps off showed that such a run fails its row. The deck as it stood before this
+change already failed it, because signoff voids a run whose log prints an error, and the present deck
+fails it twice over, since its post script then finds no record.
