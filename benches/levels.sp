@@ -1,8 +1,12 @@
 * GYRA levels: code ramp and 16-code pattern at 200 MS/s through the d_cosim decoder
 .param rng=1 tclk0=4.9n tadv=0
 
-* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
-.option klu bypass=1 method=gear
+* KLU, and Gear because trapezoidal integration rings on VBN's 30 pF
+* Device bypass stays off, because it moved levels by up to 0.09 LSB against a run at reltol = 1e-4.
+* Without it, the looser charge tolerance and the 500 ps maximum step move no level by more than
+* 0.0001 LSB. trtol stays at the 1 that ngspice sets for XSPICE devices, because at 7 the decoder's
+* events land up to 65 ps off.
+.option klu bypass=0 method=gear chgtol=1e-12
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc
@@ -41,7 +45,7 @@ reset
 * main run
 * A rising and a falling DIN differ by about 30 ps through the kit buffer, so each may sit up to
 * 50 ps from tdec; a decoder path that is wrong by a bridge or a buffer delay is further off.
-tran 100p 1383n
+tran 100p 1383n 0 500p
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3

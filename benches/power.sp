@@ -1,8 +1,9 @@
 * GYRA power: codes 0 and 255 alternating at 200 MS/s, decoder as its kit-cell gate netlist on VDDD
 .param rng=1 tclk0=4.9n
 
-* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
-.option klu bypass=1 method=gear
+* KLU, and Gear because trapezoidal integration rings on VBN's 30 pF
+* The settings of the levels bench, with its 500 ps maximum step.
+.option klu bypass=0 method=gear chgtol=1e-12
 .include include/supplies.inc
 
 * pin clock
@@ -34,7 +35,7 @@ xdec b3 b2 b1 b0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
 
 .control
 save v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 100p 146n
+tran 100p 146n 0 500p
 * twenty whole periods after the start-up cycles
 let power = -(v(vdda)*i(vvdda) + v(vddd)*i(vvddd))*1e3
 meas tran power_mw avg power from=40n to=140n

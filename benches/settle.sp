@@ -1,8 +1,10 @@
 * GYRA settling: full-scale steps 0 to 255 and back at 200 MS/s, 4 mA range
 .param rng=1 tclk0=4.9n tadv=0
 
-* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
-.option klu bypass=1 method=gear
+* KLU, and Gear because trapezoidal integration rings on VBN's 30 pF
+* Device bypass stays off, because it moved levels by up to 0.09 LSB against a run at reltol = 1e-4.
+* The looser tolerances of the levels bench moved the settling time here by 128 ps, so they stay out.
+.option klu bypass=0 method=gear
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc

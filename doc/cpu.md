@@ -19,9 +19,10 @@ instance and its bridges), and its charge tolerance of 1e-14 C is the limit for 
 
 Device bypass was on in every transient bench of the first cut. It turned out to be the largest error
 source of the levels bench. Against a run with reltol = 1e-4, the deck as it stood moved levels by up
-to 0.094 LSB, while the same deck with `bypass=0` stayed within 0.013 LSB. Bypass skips a device whose
-terminal voltages moved less than the tolerance, and the skipped charge shows up as a kick on VBN that
-decays with its 18 ns time constant. We therefore turned bypass off in the levels, settle and power
+to 0.094 LSB, while the same deck with `bypass=0` stayed within 0.013 LSB. Bypass keeps a device's last
+currents while its terminal voltages move by less than the tolerance, so the 255 unit sources can keep
+stale currents while VBN moves by a fraction of a millivolt, which is a fraction of an LSB at full
+scale. The same cause was behind the level drift at ss_hot (see the failure notes). We therefore turned bypass off in the levels, settle and power
 benches. That fixes an error and is not a speed setting, so the later settings are measured against
 the deck with bypass off.
 
@@ -53,15 +54,42 @@ same deck with `bypass=0`. The last column compares with base plus `reltol=1e-4`
 | the same with reltol = 2e-3 | 3710 | 13337 | 0.093 | 0.000 | 0.013 |
 | bypass off, trtol = 7, chgtol = 1e-12, 250 ps maximum step | 2730 | 11271 | 0.093 | 0.001 | 0.013 |
 | bypass off, trtol = 7, chgtol = 1e-12, 500 ps maximum step | 2447 | 10578 | 0.093 | 0.001 | 0.013 |
+| bypass off, chgtol = 1e-13, 500 ps maximum step | 4372 | 16488 | 0.093 | 0.000 | 0.013 |
+| bypass off, chgtol = 1e-12, 500 ps maximum step (taken) | 2842 | 11962 | 0.093 | 0.000 | 0.013 |
+| bypass off, chgtol = 1e-12, 1 ns maximum step | 2836 | 11949 | 0.093 | 0.000 | 0.013 |
+| bypass off, chgtol = 1e-11, 500 ps maximum step | 2448 | 10358 | 0.093 | 0.000 | 0.013 |
 
 trtol is set with `set xtrtol=7` in the control section, because ngspice overrides the option when
 XSPICE devices are present. With bypass on, every looser setting moved levels by 0.07 to 0.8 LSB,
 because the bypass error then landed on other time points. With bypass off, none of them moved a level
-by more than 0.001 LSB. The levels bench takes the last row: bypass off, trtol = 7, chgtol = 1e-12 and a
-500 ps maximum step, with 2.9 times fewer iterations than base. Without bypass an iteration costs about
-30 % more, so the run takes about half the CPU time of base. The settle bench takes the same settings
-with the 100 ps maximum step kept, because its settling time is read between time points, and the power
-bench takes all of them.
+by more than 0.001 LSB.
+
+The levels deck also checks the decoder's alignment (below), and that check ruled out two of them. A
+whole levels run at tt with trtol = 7 put DIN 65 ps from tdec and failed, because XSPICE then handles
+the decoder's events at coarser time points. In the 200 ns runs, trtol = 7 gave 41 and 65 ps on the
+rising and falling DIN and so did chgtol = 1e-11, while bypass off with chgtol = 1e-12 gave 20 and 2 ps
+(bypass off alone, 15 and 16 ps). The levels bench therefore takes bypass off, chgtol = 1e-12 and a 500 ps
+maximum step, with trtol left at the 1 that XSPICE sets: 2.6 times fewer iterations than base, each about
+30 % dearer without bypass, so about half the CPU time.
+
+## Settle and power benches
+
+| Bench at tt on the extracted core, setting | CPU | Figure |
+|---|---|---|
+| settle, bypass on (as it stood) | 256 s | 1.0765 ns, VBN peak 0.314 mV |
+| settle, bypass off (taken) | 316 s | 1.0318 ns, VBN peak 0.296 mV |
+| settle, bypass off, chgtol = 1e-12 | 214 s | 1.1562 ns, not taken (124 ps) |
+| settle, bypass off, chgtol = 1e-12, trtol = 7 | 180 s | 0.9036 ns, not taken (128 ps) |
+| power, 4 mA, bypass off | 522 s | 9.342 mW |
+| power, 4 mA, bypass off, chgtol = 1e-12 | 217 s | 9.409 mW |
+| power, 4 mA, bypass off, chgtol = 1e-12, 500 ps maximum step (taken) | 214 s | 9.443 mW |
+
+The settling time is read where the output enters the ±0.5 LSB band, and the tail approaches the band
+slowly, so it moves with the waveform's finest detail. The settle bench keeps the default tolerances with
+bypass off. The power figure moves by 1.1 % with the levels bench's settings, which the 20 mW limit leaves
+room for, and the power bench takes them. CPU times were taken while other simulations shared the machine
+and carry about 30 % of noise between runs, so the counts of time points and iterations are the better
+guide.
 
 ## INL and AC benches
 
