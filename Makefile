@@ -13,7 +13,7 @@ RTL       := rtl/gyra_dec.sv
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns test check-scripts signoff ramp plots gnuplot clean
+.PHONY: all netlists cosim gates patterns test check-scripts signoff ramp tone plots gnuplot clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates patterns
@@ -53,6 +53,7 @@ test: all check-scripts signoff
 
 check-scripts:
 	tclsh tests/run_tests.tcl
+	python3 tests/test_sfdr.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -67,6 +68,15 @@ ramp: all gnuplot
 	rm -rf $(BUILD)/ramp
 	signoff sim signoff/gyra.toml levels --corner tt --at rng=1 --out $(BUILD)/ramp
 	gnuplot -e "run='$(BUILD)/ramp/spec/levels/tt_rng_1.0'; out='doc/ramp.png'" scripts/plots/ramp.gp
+
+# transistor-level tone at tt in both ranges, with the ideal limit of its record beside each figure
+tone: all
+	rm -rf $(BUILD)/tone
+	signoff sim signoff/gyra.toml tone --corner tt --at rng=0,1 --out $(BUILD)/tone
+	@for range in 0 1; do \
+	    echo "== tone, tt, rng $$range"; \
+	    python3 scripts/sfdr.py $(BUILD)/tone/spec/tone/tt_rng_$$range.0/tone.dat $(BUILD)/patterns/tone.codes || exit 1; \
+	done
 
 # design-note plots
 plots: all gnuplot

@@ -21,6 +21,22 @@ set patterns(levels) [concat {0 255 0} [ramp] $jumps]
 set patterns(settle) {0 0 255 255 255 255 255 255 0 0 0 0 0 0 255 255 255 255 0 0 0 0}
 set patterns(power)  [concat {0 0} [lrepeat 20 255 0]]
 
+# coherent full-scale tone, 123 cycles in 256 samples (96.09 MHz at 200 MS/s)
+# The phase is offset by half a step so that no sample lands on a rounding tie. The record is
+# preceded by its own last 48 codes, so it starts in the periodic steady state once VBN has
+# recovered from the warm-up steps.
+proc tone {samples cycles} {
+    set pi [expr {acos(-1.0)}]
+    set codes {}
+    for {set n 0} {$n < $samples} {incr n} {
+        set phase [expr {2.0 * $pi * ($cycles * $n + 0.5) / $samples}]
+        lappend codes [expr {int(round(127.5 + 127.5 * sin($phase)))}]
+    }
+    return $codes
+}
+set record [tone 256 123]
+set patterns(tone) [concat {0 255 0} [lrange $record end-47 end] $record]
+
 file mkdir $out
 foreach name [array names patterns] {
     set vectors [open [file join $out $name.vec] w]
