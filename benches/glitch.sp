@@ -142,16 +142,16 @@ echo "skew_b1_off_ps = $&skew_b1_off_ps"
 echo "skew_b8_on_ps = $&skew_b8_on_ps"
 echo "skew_b8_off_ps = $&skew_b8_off_ps"
 
-* bias kicks and the switch source node, against their values before the first step
-let first = edge[2]
+* bias kicks over the cycle of the unary step, and the switch source node
 let unary = edge[6]
 let unary_end = edge[6] + 2e-9
-meas tran vbn0 find v(xdut.vbn) at=$&first
-meas tran vbnmax max v(xdut.vbn) from=$&first to=77n
-meas tran vbnmin min v(xdut.vbn) from=$&first to=77n
-meas tran vbc0 find v(xdut.vbc) at=$&first
-meas tran vbcmax max v(xdut.vbc) from=$&first to=77n
-meas tran vbcmin min v(xdut.vbc) from=$&first to=77n
+let cycle_end = edge[6] + period
+meas tran vbn0 find v(xdut.vbn) at=$&unary
+meas tran vbnmax max v(xdut.vbn) from=$&unary to=$&cycle_end
+meas tran vbnmin min v(xdut.vbn) from=$&unary to=$&cycle_end
+meas tran vbc0 find v(xdut.vbc) at=$&unary
+meas tran vbcmax max v(xdut.vbc) from=$&unary to=$&cycle_end
+meas tran vbcmin min v(xdut.vbc) from=$&unary to=$&cycle_end
 meas tran x0 find v(xdut.xcore.xcellu8.xs1.x) at=$&unary
 meas tran xmax max v(xdut.xcore.xcellu8.xs1.x) from=$&unary to=$&unary_end
 meas tran xmin min v(xdut.xcore.xcellu8.xs1.x) from=$&unary to=$&unary_end
