@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""SFDR of a coherent tone over the first Nyquist zone of the continuous output, beside the ideal
-8-bit limit of the same codes."""
+"""SFDR of a coherent tone over the first Nyquist zone, beside the ideal limit of its codes."""
 
 import argparse
 import os
