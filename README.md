@@ -78,8 +78,9 @@ everything that failed stands on the pending list. While designing, one bench ru
 `signoff sim signoff/gyra.toml BENCH --corner tt`.
 
 The build also needs ngspice 45 (with vlnggen), xschem, Yosys with read_slang, Verilator, tclsh and the
-sky130A kit under $PDK_ROOT, which the machine's image provides. `.ci/run` installs make, Tcl, patch and
-rsync from Debian where they are missing, and stops with a message if one of the EDA tools is absent.
+sky130A kit under $PDK_ROOT, which the machine's image provides, and Python 3 with numpy for the SFDR
+script. `.ci/run` installs make, Tcl, patch, rsync and numpy from Debian where they are missing, and
+stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
 `bash .ci/run` in a clean clone of commit 154ac03, with an empty HOME, took 2332 s (39 minutes) of wall

@@ -168,6 +168,19 @@ full-scale step, against the plan's budget of 0.1 mV. Third, the driver misses t
 budgets at the corners (the 150 ps edge at ss_hot and the 60 mV X excursion at ff_split), while every
 row of the specification is met.
 
+## Dynamic linearity
+
+A binary cell keeps the unary cell's sixteen slices so that its driver and both outputs see nearly a
+unary cell's load, and the slices beyond its weight are dummies with the cascode off. Half of the dummy
+slices have their drains crossed, so the charge that their switch gates couple into the outputs cancels
+in pairs. On the first cut the dummy fingers all sat on their own side, and a major carry moved about 44
+fC for a step of one LSB, which put the 96 MHz tone at 47.5 dBc in the 1 mA range (tone bench, tt,
+schematic, cells of commit d90c133). With the crossed slices the tone reaches the ideal limit of its
+record in both ranges (about 60 dBc, tone bench, tt, schematic). doc/tone.md has the tone, the glitch
+bench that traced the cause, and what is left. Note that the dummies carry no current, so a binary
+driver sees less gate load than a unary one and switches up to 5 ps early (glitch bench, tt, 4 mA,
+schematic), against the plan's skew budget of 2 ps.
+
 ## Decoder and benches
 
 rtl/gyra_dec.sv decodes D[7:4] into 15 thermometer bits and passes D[3:0] through one AND level with
