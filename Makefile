@@ -16,7 +16,7 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp plots gnuplot clean
+.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates patterns layout
@@ -63,6 +63,7 @@ test: all check-scripts signoff
 
 check-scripts:
 	tclsh tests/run_tests.tcl
+	python3 tests/test_sfdr.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -81,6 +82,15 @@ ramp: all gnuplot
 # picture of the drawn core; needs a python with the klayout module ($$PYTHON_EXE)
 layout_png: $(LAYOUT)
 	$(PYTHON) scripts/plots/layout.py $(LAYOUT) doc/gyra_core.png
+
+# transistor-level tone at tt in both ranges, with the ideal limit of its record beside each figure
+tone: all
+	rm -rf $(BUILD)/tone
+	signoff sim signoff/gyra.toml tone --corner tt --at rng=0,1 --out $(BUILD)/tone
+	@for range in 0 1; do \
+	    echo "== tone, tt, rng $$range"; \
+	    python3 scripts/sfdr.py $(BUILD)/tone/spec/tone/tt_rng_$$range.0/tone.dat $(BUILD)/patterns/tone.codes || exit 1; \
+	done
 
 # design-note plots
 plots: all gnuplot
