@@ -2,7 +2,8 @@
 .param rng=1 tclk0=4.9n
 .param cvbn=1f cvbc=1f
 
-.option klu bypass=1 method=gear
+* device bypass off, as in the levels bench
+.option klu bypass=0 method=gear
 .include include/supplies.inc
 .include include/dac.inc
 

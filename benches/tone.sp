@@ -1,8 +1,9 @@
 * GYRA tone: coherent full-scale sine of 123 cycles in 256 samples at 200 MS/s through the d_cosim decoder
 .param rng=1 tclk0=4.9n tadv=0
 
-* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
-.option klu bypass=1 method=gear
+* KLU, and Gear because trapezoidal integration rings on VBN's 30 pF
+* Device bypass stays off, because it moved levels by up to 0.09 LSB in the levels bench.
+.option klu bypass=0 method=gear
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc
