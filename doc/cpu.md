@@ -72,6 +72,11 @@ rising and falling DIN and so did chgtol = 1e-11, while bypass off with chgtol =
 maximum step, with trtol left at the 1 that XSPICE sets: 2.6 times fewer iterations than base, each about
 30 % dearer without bypass, so about half the CPU time.
 
+The whole levels run at tt in the 4 mA range on the extracted core (commit 01e658e) confirms it. With
+bypass off and the default tolerances it gave level_err_lsb = 0.0444 and level_ideal_err_lsb = 0.1325
+in 3659 CPU-seconds, and with the settings taken 0.0443 and 0.1323 in 1227 CPU-seconds, with no sample
+more than 0.0005 LSB apart and DIN 18 and 20 ps from tdec. Both ran while the machine was fully loaded.
+
 ## Settle and power benches
 
 | Bench at tt on the extracted core, setting | CPU | Figure |
