@@ -1,8 +1,10 @@
 * GYRA settling: full-scale steps 0 to 255 and back at 200 MS/s, 4 mA range
 .param rng=1 tclk0=4.9n tadv=0
 
-* KLU and device bypass for speed, Gear because trapezoidal integration rings on VBN's 30 pF
-.option klu bypass=1 method=gear
+* KLU for speed, Gear because trapezoidal integration rings on VBN's 30 pF
+* Device bypass stays off. It froze the 255 unit sources while VBN moved by less than reltol, and
+* the levels at ss_hot wandered by up to 0.9 LSB.
+.option klu bypass=0 method=gear
 .include include/supplies.inc
 .include include/clock.inc
 .include include/decoder.inc

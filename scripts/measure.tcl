@@ -180,6 +180,32 @@ proc measure::ideal_lsb {rng} {
     }
 }
 
+# steps of the code ramp inside a dynamic run
+# The ramp is the first stretch of sampled levels that runs through codes 0 to 255 one by one. Each
+# step is compared with the ramp's mean step, and the worst difference is returned in mean steps.
+# A settled DAC without mismatch gives equal steps, so this catches a level that wanders with time.
+proc measure::ramp_step_error {levels} {
+    set codes [lmap pair $levels {lindex $pair 0}]
+    set start -1
+    for {set k 0} {$k + 255 < [llength $codes]} {incr k} {
+        if {[lindex $codes $k] != 0} continue
+        set whole 1
+        for {set code 1} {$code < 256} {incr code} {
+            if {[lindex $codes [expr {$k + $code}]] != $code} { set whole 0; break }
+        }
+        if {$whole} { set start $k; break }
+    }
+    if {$start < 0} { error "the run holds no ramp through codes 0 to 255" }
+    set ramp [lmap pair [lrange $levels $start [expr {$start + 255}]] {lindex $pair 1}]
+    set mean [expr {([lindex $ramp end] - [lindex $ramp 0]) / 255.0}]
+    if {$mean <= 0} { error "the ramp does not rise" }
+    set errors {}
+    foreach low [lrange $ramp 0 end-1] high [lrange $ramp 1 end] {
+        lappend errors [expr {($high - $low) / $mean - 1.0}]
+    }
+    return [measure::worst $errors]
+}
+
 # endpoint INL and DNL of a static sweep, with code as a column
 proc measure::inl {columns} {
     set codes [dict get $columns code]

@@ -30,6 +30,7 @@ proc main {bench folder} {
             close $handle
             set lsb [measure::ideal_lsb [setting SIGNOFF_RNG]]
             puts "level_ideal_err_lsb = [format %.4f [measure::ideal_error $levels $lsb]]"
+            puts "ramp_step_err_lsb = [format %.4f [measure::ramp_step_error $levels]]"
         }
         inl {
             lassign [measure::inl [measure::table [file join $folder inl.dat] {code vdiff}]] inl dnl

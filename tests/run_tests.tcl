@@ -88,6 +88,20 @@ check "ideal LSB, 4 mA" {measure::ideal_lsb 1} 1.5686e-3 1e-7
 check "ideal LSB, 1 mA" {measure::ideal_lsb 0} 0.39216e-3 1e-8
 refuses "ideal LSB of an unknown range" {measure::ideal_lsb 2} "*neither*"
 
+# ramp steps: one step 0.3 LSB high and one 0.45 LSB low, in both orders
+foreach {order jumps} {first {100 0.3 200 -0.45} last {100 -0.45 200 0.3}} {
+    set codes {0 255 0}
+    for {set code 0} {$code < 256} {incr code} { lappend codes $code }
+    set levels {}
+    foreach code $codes {
+        set offset 0.0
+        dict for {from size} $jumps { if {$code >= $from} { set offset [expr {$offset + $size}] } }
+        lappend levels [list $code [expr {-0.2 + ($code + $offset) * $lsb}]]
+    }
+    check "ramp step error, worst $order" {measure::ramp_step_error $levels} [expr {1.0 - 0.55 / (1.0 - 0.15 / 255)}] 1e-6
+}
+refuses "ramp step error without a ramp" {measure::ramp_step_error {{0 0.0} {255 0.4} {1 0.0016}}} "*no ramp*"
+
 # INL and DNL of a static sweep
 foreach {order bumps} {first {100 0.4 200 -0.6} last {100 -0.6 200 0.4}} {
     set rows {}
