@@ -3,13 +3,14 @@
 * close to the answer, so the first code of the sweep converges directly. They move no result.
 
 .nodeset v(xdut.vbn)={0.67+0.139*rng}
-.nodeset v(xdut.vbc)={0.99+0.236*rng}
+.nodeset v(xdut.vbc)={1.019+0.206*rng}
 .nodeset v(xdut.xcore.rep)={0.24+0.1*rng}
-.nodeset v(xdut.xbias.csr)={0.093+0.009*rng}
+.nodeset v(xdut.xbias.csr)={0.111-0.008*rng}
 .nodeset v(xdut.xbias.vcp)={vdd-0.954}
-.nodeset v(xdut.xbias.vbp)={vdd-0.598-0.163*rng}
-.nodeset v(xdut.xbias.pdm)={vdd-0.342+0.09*rng}
-.nodeset v(xdut.xbias.pom)={vdd-0.350+0.095*rng}
+.nodeset v(xdut.xbias.vbp)={vdd-0.599-0.152*rng}
+.nodeset v(xdut.xbias.pdm)={vdd-0.272-0.113*rng}
+.nodeset v(xdut.xbias.pom)={vdd-0.281-0.108*rng}
+.nodeset v(xdut.xbias.vcm)={vdd-0.797-0.227*rng}
 .nodeset v(iref)=0.901
 .nodeset v(xdut.xcore.u1)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.u2)={0.24+0.1*rng}
@@ -30,22 +31,3 @@
 .nodeset v(xdut.xcore.b1)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.b2)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.b3)={0.24+0.1*rng}
-.nodeset v(xdut.xcore.xcellu1.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu2.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu3.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu4.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu5.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu6.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu7.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu8.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu9.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu10.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu11.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu12.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu13.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu14.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellu15.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb8.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb4.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb2.x)={vddd-0.84-0.10*rng}
-.nodeset v(xdut.xcore.xcellb1.x)={vddd-0.84-0.10*rng}
