@@ -1,8 +1,7 @@
 GYRA switch driver: delay, crossing, edges, switch source node, power and hold
 
-* switch load, one unary cell
-.param wsw=16 nsw=16 lsw=0.15 cwire=10f
-.param iunit=250.98u vcasc=1.0
+* switch load, one unary cell of 16 slices on its 16 units, 4 mA range
+.param cwire=10f iunit=15.686u vcasc=1.22
 
 * clock and data timing
 * thold is set at the sources so that din2 reaches its pin 0.15 ns after clk at tt, because
@@ -57,17 +56,28 @@ x1 din clk sp sn vddd_drv 0 gyra_drv
 x2 din2 clk sp2 sn2 vddd_aux 0 gyra_drv
 
 * unary cell under each driver
+.include build/xschem/gyra_unit.spice
+.include build/xschem/gyra_slice.spice
+.include spice/gyra_cells.spice
 .subckt cell_load sp sn outp outn vdda vbn
-xmsp outp sp x 0 sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nsw}
-+ ad='int((nsw+1)/2)*wsw/nsw*0.29' as='int((nsw+2)/2)*wsw/nsw*0.29'
-+ pd='2*int((nsw+1)/2)*(wsw/nsw+0.29)' ps='2*int((nsw+2)/2)*(wsw/nsw+0.29)'
-xmsn outn sn x 0 sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nsw}
-+ ad='int((nsw+1)/2)*wsw/nsw*0.29' as='int((nsw+2)/2)*wsw/nsw*0.29'
-+ pd='2*int((nsw+1)/2)*(wsw/nsw+0.29)' ps='2*int((nsw+2)/2)*(wsw/nsw+0.29)'
-xmcas x vcas ns 0 sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8
-+ ad='4*4*0.29' as='5*4*0.29' pd='2*4*(4+0.29)' ps='2*5*(4+0.29)'
-xmsrc ns vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
-+ ad='2*8*0.29' as='3*8*0.29' pd='2*2*(8+0.29)' ps='2*3*(8+0.29)'
+xu1 cs vbn 0 gyra_unit
+xu2 cs vbn 0 gyra_unit
+xu3 cs vbn 0 gyra_unit
+xu4 cs vbn 0 gyra_unit
+xu5 cs vbn 0 gyra_unit
+xu6 cs vbn 0 gyra_unit
+xu7 cs vbn 0 gyra_unit
+xu8 cs vbn 0 gyra_unit
+xu9 cs vbn 0 gyra_unit
+xu10 cs vbn 0 gyra_unit
+xu11 cs vbn 0 gyra_unit
+xu12 cs vbn 0 gyra_unit
+xu13 cs vbn 0 gyra_unit
+xu14 cs vbn 0 gyra_unit
+xu15 cs vbn 0 gyra_unit
+xu16 cs vbn 0 gyra_unit
+xcell cs vcas sp sn outp outn 0 gyra_cell_u
+cwirecs cs 0 40f
 csp sp 0 {cwire}
 csn sn 0 {cwire}
 rp vdda outp 50
@@ -77,17 +87,31 @@ cn outn 0 2p
 vcas vcas 0 {vcasc}
 .ends
 
-* This deck characterises the driver alone, so the cell's bias is ideal: an ideal current
-* into a diode-connected copy of the source, and an ideal cascode gate voltage.
-ibias vdda vbn {iunit}
-xmdio vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4
-+ ad='2*8*0.29' as='3*8*0.29' pd='2*2*(8+0.29)' ps='2*3*(8+0.29)'
+* This deck characterises the driver alone, so the cell's bias is ideal: an ideal current into a
+* 16-unit replica, and an ideal cascode gate near the bias block's VBC at tt.
+ibias vdda vbn {16*iunit}
+xrep1 vbn vbn 0 gyra_unit
+xrep2 vbn vbn 0 gyra_unit
+xrep3 vbn vbn 0 gyra_unit
+xrep4 vbn vbn 0 gyra_unit
+xrep5 vbn vbn 0 gyra_unit
+xrep6 vbn vbn 0 gyra_unit
+xrep7 vbn vbn 0 gyra_unit
+xrep8 vbn vbn 0 gyra_unit
+xrep9 vbn vbn 0 gyra_unit
+xrep10 vbn vbn 0 gyra_unit
+xrep11 vbn vbn 0 gyra_unit
+xrep12 vbn vbn 0 gyra_unit
+xrep13 vbn vbn 0 gyra_unit
+xrep14 vbn vbn 0 gyra_unit
+xrep15 vbn vbn 0 gyra_unit
+xrep16 vbn vbn 0 gyra_unit
 xload1 sp sn outp outn vdda vbn cell_load
 xload2 sp2 sn2 outp2 outn2 vdda vbn cell_load
 
 .options method=gear
 .tran 2p 73n
-.save v(clk) v(sp) v(sn) v(sp2) v(sn2) v(xload1.x) v(din) v(din2) i(vdrv) i(vclk)
+.save v(clk) v(sp) v(sn) v(sp2) v(sn2) v(xload1.xcell.xs1.x) v(din) v(din2) i(vdrv) i(vclk)
 
 * falling clock edges k at the driver's pin
 .meas tran tf2 when v(clk)='vddd/2' fall=3
@@ -135,18 +159,18 @@ xload2 sp2 sn2 outp2 outn2 vdda vbn cell_load
 .meas tran t_edge_ps param='max(max(spr,spf),max(snr,snf))*1e12'
 
 * switch source node, settled value just before each edge and its extremes after it
-.meas tran xs2 find v(xload1.x) at='tf(2)'
-.meas tran xs3 find v(xload1.x) at='tf(3)'
-.meas tran xs9 find v(xload1.x) at='tf(9)'
-.meas tran xs12 find v(xload1.x) at='tf(12)'
-.meas tran xn2 min v(xload1.x) from='tf(2)' to='tf(2)+1.5n'
-.meas tran xn3 min v(xload1.x) from='tf(3)' to='tf(3)+1.5n'
-.meas tran xn9 min v(xload1.x) from='tf(9)' to='tf(9)+1.5n'
-.meas tran xn12 min v(xload1.x) from='tf(12)' to='tf(12)+1.5n'
-.meas tran xm2 max v(xload1.x) from='tf(2)' to='tf(2)+1.5n'
-.meas tran xm3 max v(xload1.x) from='tf(3)' to='tf(3)+1.5n'
-.meas tran xm9 max v(xload1.x) from='tf(9)' to='tf(9)+1.5n'
-.meas tran xm12 max v(xload1.x) from='tf(12)' to='tf(12)+1.5n'
+.meas tran xs2 find v(xload1.xcell.xs1.x) at='tf(2)'
+.meas tran xs3 find v(xload1.xcell.xs1.x) at='tf(3)'
+.meas tran xs9 find v(xload1.xcell.xs1.x) at='tf(9)'
+.meas tran xs12 find v(xload1.xcell.xs1.x) at='tf(12)'
+.meas tran xn2 min v(xload1.xcell.xs1.x) from='tf(2)' to='tf(2)+1.5n'
+.meas tran xn3 min v(xload1.xcell.xs1.x) from='tf(3)' to='tf(3)+1.5n'
+.meas tran xn9 min v(xload1.xcell.xs1.x) from='tf(9)' to='tf(9)+1.5n'
+.meas tran xn12 min v(xload1.xcell.xs1.x) from='tf(12)' to='tf(12)+1.5n'
+.meas tran xm2 max v(xload1.xcell.xs1.x) from='tf(2)' to='tf(2)+1.5n'
+.meas tran xm3 max v(xload1.xcell.xs1.x) from='tf(3)' to='tf(3)+1.5n'
+.meas tran xm9 max v(xload1.xcell.xs1.x) from='tf(9)' to='tf(9)+1.5n'
+.meas tran xm12 max v(xload1.xcell.xs1.x) from='tf(12)' to='tf(12)+1.5n'
 .meas tran x_settled_v param='xs2'
 .meas tran x_dip_mv param='max(max(xs2-xn2,xs3-xn3),max(xs9-xn9,xs12-xn12))*1e3'
 .meas tran x_rise_mv param='max(max(xm2-xs2,xm3-xs3),max(xm9-xs9,xm12-xs12))*1e3'

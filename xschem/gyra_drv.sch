@@ -71,34 +71,34 @@ C {devices/lab_pin.sym} 420 300 0 0 {name=l32 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MDN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {complement data, matched to the true side} 840 240 0 0 0.2 0.2 {}
+T {complement data from DBI, so that the charge Q dumps on D cannot slow it} 840 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=DBB}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=D}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=DBI}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=VSSD}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MDP3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {complement data, matched to the true side} 1240 240 0 0 0.2 0.2 {}
+T {complement data from DBI, so that the charge Q dumps on D cannot slow it} 1240 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=VDDD}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=D}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=DBI}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=DBB}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MDN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {dummy, same load on both data nodes} 1640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l41 lab=DUM}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=DBB}
+T {second inverter on DB, gives the complement side a source of its own} 1640 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l41 lab=DBI}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=DB}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l43 lab=VSSD}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l44 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MDP4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {dummy, same load on both data nodes} 2040 240 0 0 0.2 0.2 {}
+T {second inverter on DB, gives the complement side a source of its own} 2040 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l45 lab=VDDD}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=DBB}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l47 lab=DUM}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=DB}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l47 lab=DBI}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPQ W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,34 +212,34 @@ C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=BM}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=A}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=B}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MON1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MON1 W=1.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {soft break edge keeps the X dip small} 840 1140 0 0 0.2 0.2 {}
+T {break edge within 150 ps at ss, soft enough to keep the X dip small} 840 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=SP}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=A}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=VSSD}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MOP1 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MOP1 W=3.8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {switch gate rise within 150 ps} 1240 1140 0 0 0.2 0.2 {}
+T {make edge within 150 ps at ss; a faster one lifts X by more than 60 mV} 1240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=VDDD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=A}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=SP}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MON2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MON2 W=1.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {soft break edge keeps the X dip small} 1640 1140 0 0 0.2 0.2 {}
+T {break edge within 150 ps at ss, soft enough to keep the X dip small} 1640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l113 lab=SN}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=B}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l115 lab=VSSD}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l116 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MOP2 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MOP2 W=3.8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {switch gate rise within 150 ps} 2040 1140 0 0 0.2 0.2 {}
+T {make edge within 150 ps at ss; a faster one lifts X by more than 60 mV} 2040 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l117 lab=VDDD}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=B}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l119 lab=SN}
