@@ -3,13 +3,14 @@
 * close to the answer, so the first code of the sweep converges directly. They move no result.
 
 .nodeset v(xdut.vbn)={0.67+0.139*rng}
-.nodeset v(xdut.vbc)={0.99+0.236*rng}
+.nodeset v(xdut.vbc)={1.019+0.206*rng}
 .nodeset v(xdut.xcore.rep)={0.24+0.1*rng}
-.nodeset v(xdut.xbias.csr)={0.093+0.009*rng}
+.nodeset v(xdut.xbias.csr)={0.111-0.008*rng}
 .nodeset v(xdut.xbias.vcp)={vdd-0.954}
-.nodeset v(xdut.xbias.vbp)={vdd-0.598-0.163*rng}
-.nodeset v(xdut.xbias.pdm)={vdd-0.342+0.09*rng}
-.nodeset v(xdut.xbias.pom)={vdd-0.350+0.095*rng}
+.nodeset v(xdut.xbias.vbp)={vdd-0.599-0.152*rng}
+.nodeset v(xdut.xbias.pdm)={vdd-0.272-0.113*rng}
+.nodeset v(xdut.xbias.pom)={vdd-0.281-0.108*rng}
+.nodeset v(xdut.xbias.vcm)={vdd-0.797-0.227*rng}
 .nodeset v(iref)=0.901
 .nodeset v(xdut.xcore.u1)={0.24+0.1*rng}
 .nodeset v(xdut.xcore.u2)={0.24+0.1*rng}
