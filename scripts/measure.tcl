@@ -172,12 +172,11 @@ proc measure::ideal_error {levels lsb} {
 }
 
 # one LSB of the differential output: 100 ohm (50 per side, both sides moving) times I_FS/255
+# The range may come as 1 or as 1.0 (signoff sim --at rng=1 gives 1.0).
 proc measure::ideal_lsb {rng} {
-    switch -- $rng {
-        0 { return [expr {100.0 * 1e-3 / 255}] }
-        1 { return [expr {100.0 * 4e-3 / 255}] }
-        default { error "rng '$rng' is neither 0 nor 1" }
-    }
+    if {[string is double -strict $rng] && $rng == 0} { return [expr {100.0 * 1e-3 / 255}] }
+    if {[string is double -strict $rng] && $rng == 1} { return [expr {100.0 * 4e-3 / 255}] }
+    error "rng '$rng' is neither 0 nor 1"
 }
 
 # endpoint INL and DNL of a static sweep, with code as a column

@@ -86,7 +86,10 @@ foreach rng {1 0} {
 }
 check "ideal LSB, 4 mA" {measure::ideal_lsb 1} 1.5686e-3 1e-7
 check "ideal LSB, 1 mA" {measure::ideal_lsb 0} 0.39216e-3 1e-8
+check "ideal LSB, 4 mA written 1.0" {measure::ideal_lsb 1.0} 1.5686e-3 1e-7
+check "ideal LSB, 1 mA written 0.0" {measure::ideal_lsb 0.0} 0.39216e-3 1e-8
 refuses "ideal LSB of an unknown range" {measure::ideal_lsb 2} "*neither*"
+refuses "ideal LSB of a garbled range" {measure::ideal_lsb one} "*neither*"
 
 # INL and DNL of a static sweep
 foreach {order bumps} {first {100 0.4 200 -0.6} last {100 -0.6 200 0.4}} {
