@@ -178,3 +178,13 @@ flow and CPU time, and a transistor-level tone showed a distortion that no budge
      - weakens a test
      - VSSA drop between any two units at most 0.5 mV at 4 mA, from the drawn straps.
      - The drawn-core note: 0.31 mV by a nodal solve of the drawn straps, stacks and bus.
+   * - D1
+     - A coherent full-scale tone near 96 MHz through the first cut on transistors read 39 to 47.5 dBc
+       in the 1 mA range, with every settled level within 0.2 LSB. The binary cells' dummy switch
+       fingers, shorted on the output of their own side, coupled a unary cell's gate charge into the
+       outputs at every switch, so the major carry moved about 44 fC for a step of one LSB.
+     - misses a budget (SFDR)
+     - Every cell is sixteen gyra_slice leaves. A binary cell's dummy slices have the cascode off, and
+       half of them have their drains crossed, so their charges cancel in pairs.
+     - ``make tone`` (both ranges at tt, with the ideal limit of the record beside each figure) and
+       the glitch bench, recorded in the tone note. The model's sfdr rows come later.

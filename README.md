@@ -24,41 +24,43 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with
-junction areas and estimated wire loads), at the typical corner, from the run named beside it, made
-before the core was drawn. The benches now simulate the core as extracted from its drawing, and no
-whole-DAC run on it is recorded yet; the note on the drawn core (doc/layout.md) gives its own figures.
-The real-number model is not built yet. Every sign-off run covers the other corners too, and their
-figures follow the table.
+Every figure below is from the sign-off run of `bash .ci/run` in a clean clone of commit 5dd5108
+(2026-12-20, 8 cores), with gyra_core extracted from its drawing (capacitance only) and the bias and
+drivers as schematics. The tone figures are from `make tone` on the schematic with estimated wire loads
+(commit fe10f82, before the core was drawn). The real-number model is not built yet.
 
-| Row (limit) | 4 mA range | 1 mA range | Run, source |
-|---|---|---|---|
-| function_typical: worst level error against the endpoint line, ramp and 16-code pattern at 200 MS/s (at most 1 LSB) | 0.152 LSB | 0.170 LSB | levels bench, tt, schematic |
-| full_scale_typical: the same against the ideal line of the range (at most 1 LSB, own row) | 0.147 LSB | 0.234 LSB | levels bench, tt, schematic |
-| inl, nominal (at most 0.8 LSB) | 0.0002 LSB | 0.0004 LSB | inl bench, tt, schematic |
-| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB) | 0.12 LSB | 0.22 LSB | inl bench, tt, schematic |
-| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 0.98 ns | | settle bench, tt, schematic |
-| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −86.6 dB | | psrr bench, tt, schematic |
-| psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −62.3 dB | | psrr bench, tt, schematic |
-| zout, unary cell at 100 MHz (at least 20 kohm) | 49.5 kohm | | zout bench, tt, schematic |
-| switched impedance at 100 MHz, 15/\|Y(240) − Y(0)\| (no row, 200 kohm budget) | 402 kohm | | zout bench, tt, schematic |
-| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.20 mW | 3.24 mW | power bench, tt, schematic |
-| sfdr, model_error | not built | not built | the model comes later |
+| Row (limit) | tt, 4 mA | tt, 1 mA | worst other corner | Source |
+|---|---|---|---|---|
+| function, worst level error against the endpoint line (at most 1 LSB) | 0.044 LSB | 0.095 LSB | 0.094 LSB (ff_split, 1 mA) | extracted |
+| full_scale, the same against the ideal line of the range (at most 1 LSB, own row) | 0.033 LSB | 0.437 LSB | 0.558 LSB (ff_split, 1 mA) | extracted |
+| ramp_steps, worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.040 LSB | 0.086 LSB | 0.088 LSB (ff_split, 1 mA) | extracted |
+| inl, nominal (at most 0.8 LSB) | 0.0004 LSB | 0.0001 LSB | 0.0003 LSB | extracted |
+| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB, stretch 0.5) | 0.090 LSB | 0.168 LSB | | extracted |
+| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 1.03 ns | | 1.29 ns (ss_cold) | extracted |
+| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.7 dB | | −72.3 dB (ff_split) | extracted |
+| psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −73.2 dB | | −68.9 dB (ss_hot) | extracted |
+| zout, unary cell at 100 MHz (at least 20 kohm) | 54.3 kohm | | 51.6 kohm (ss_hot) | extracted |
+| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.49 mW | 3.50 mW | | extracted |
+| tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 60.13 dBc | 59.99 dBc | | schematic |
+| sfdr, model_error | not built | not built | | |
 
-All figures are from the sign-off run `signoff run signoff/gyra.toml` at commit 0cd4b92, in a clean
-clone (2026-12-19). The same run met every row above at ss_cold, ss_hot and ff_split too, with the
-function row at 0.91 LSB at worst (ss_hot, 1 mA), settling at 1.21 ns at worst (ss_cold), zout at
-46.8 kohm at worst (ss_hot) and supply gain at −60.4 dB at worst (VDDD, ff_split). The own row
-full_scale misses at ss_hot (1.03 and 1.22 LSB) and stands on the pending list.
+The settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.40 mV at
+worst (ff_split), against the plan's 0.1 mV, which is not met and stands on the pending list. The switched impedance,
+15/|Y(240) − Y(0)| at 100 MHz, is 1403 kohm (536 kohm at ff_split) at tt (plan budget 200 kohm). The decoder's DIN crossed mid-supply
+within 45 ps of tdec at every corner (align_err_ps, at most 50). The drawn core's own figures (CS and output
+capacitance, islands, VSSA drop, DRC, LVS and the zout_core row) are in the drawn-core note, and the tone and
+the glitch runs that found its cause in the tone note.
 
 ![Code ramp and 16-code pattern at tt, 4 mA](doc/ramp.png)
 
-The plot is the levels bench at tt in the 4 mA range from that run (schematic), drawn by
-scripts/plots/ramp.gp, which `make ramp` runs.
+The plot is the levels bench at tt in the 4 mA range from the sign-off run of commit 0cd4b92 (schematic,
+first cut), drawn by scripts/plots/ramp.gp, which `make ramp` runs. It has not been redrawn on the
+extracted core.
 
 The limits come from the specification. The project's own rows full_scale_typical and full_scale hold
 every level to the fixed ideal line of its range, because the locked rows judge levels against the
-endpoint line, which would hide a wrong or dead range. Open items, with their measured values and
+endpoint line, which would hide a wrong or dead range. ramp_steps holds every step of the ramp, so that
+a level that wanders fails even where the endpoint rows pass. Open items, with their measured values and
 reasons, are listed in signoff/pending.
 
 ## Getting started
@@ -72,7 +74,8 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 `make test` builds the netlists, the d_cosim library, the decoder's gate netlist and the drawn core, runs the tests of
 the project's own measurement scripts, runs `signoff run` on every configuration in signoff/, and prints
-signoff/pending. `make plots` remakes the design-note plot of the cell impedance, and `make layout_png`
+signoff/pending. `make tone` runs the transistor-level tone of the tone note in both ranges at tt (about 40 CPU-minutes a
+range). `make plots` remakes the design-note plot of the cell impedance, and `make layout_png`
 the picture of the drawn core (with a python that has the klayout module, $PYTHON_EXE here).
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and is not part of this
@@ -86,22 +89,38 @@ script. `.ci/run` installs make, Tcl, patch, rsync and numpy from Debian where t
 stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`bash .ci/run` in a clean clone of commit 154ac03, with an empty HOME, took 2332 s (39 minutes) of wall
-time on 8 cores and ended SIGNOFF OPEN. The sign-off run of commit 0cd4b92 before it took 38 minutes
-(276 CPU-minutes). In that run, with every core busy, a levels run took 25 minutes against a budget of 5,
-an INL sweep 1.2 minutes against 1, a power run 4.3 minutes, a settle run 2.1 minutes and a zout run
-8 seconds.
+`bash .ci/run` in a clean clone of commit 5dd5108, with an empty HOME and nothing beside the clone, took
+3598 s (60 minutes) of wall time on 8 cores and 267 CPU-minutes (15548 s user, 468 s system), and ended
+SIGNOFF OPEN on both configurations. Two other simulations shared the machine for most of that run, so
+every figure below is on the high side. No run on 2 cores was made. At 267 CPU-minutes it would take about
+134 minutes, against the 100 that a 2-core machine allows, so that budget is not met and stands on the
+pending list. The CPU note (doc/cpu.md) records the bench settings that were compared.
+
+| Item (8-core CI run of 5dd5108, wall time per run with about 13 runs sharing 8 cores) | Runs | Per run | Total |
+|---|---|---|---|
+| levels (4 corners × 2 ranges) | 8 | 40.6 min | 325 min |
+| inl (8 nominal, 40 samples) | 48 | 1.33 min | 64 min |
+| settle (4 corners) | 4 | 5.9 min | 24 min |
+| psrr (20 samples × 4 corners) | 80 | 0.34 min | 28 min |
+| power (2 ranges) | 2 | 2.8 min | 6 min |
+| zout (4 in gyra.toml, 4 in gyra_core.toml) and the zout fault (4) | 12 | 0.2 min | 3 min |
+| DRC, LVS and extraction of gyra_core, and its two LVS faults | | | 1.1 min |
+| whole run, CPU time | | | 267 CPU-min |
+
+The wall times per run add up to more than the CPU time, because the runs shared the cores. A levels run
+took 20.5 CPU-minutes at tt in the CPU note's comparison, which puts the eight of them near 165 of the
+267 CPU-minutes.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: gyra_unit, gyra_cell_u, gyra_cell_r, gyra_cell_b8 to b1, gyra_bias, gyra_drv |
-| spice/ | levels above: gyra_array (generated by scripts/gen_array.tcl), gyra_core, gyra |
+| xschem/ | leaf cells: gyra_unit, gyra_slice, gyra_cell_r, gyra_bias, gyra_drv |
+| spice/ | levels above: gyra_array (generated by scripts/gen_array.tcl), gyra_cells (sixteen slices per cell), gyra_core, gyra |
 | layout/ | gyra_core.tcl, the Magic script that paints the core (`make layout`) |
 | rtl/ | gyra_dec and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off rows and of the block benches |
 | scripts/ | the array's placement map, synthesis, the measurement scripts, code patterns, plots and the VSSA drop check |
 | signoff/ | the locked limits, the configurations of the whole DAC and of the drawn core, and the pending list |
 | tests/ | tests of the measurement scripts, their cases, and the planted faults |
-| doc/ | design note, design review findings, failure notes and plots |
+| doc/ | design note, drawn-core note, tone note, CPU note, design review findings, failure notes and plots |
