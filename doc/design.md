@@ -93,12 +93,22 @@ than 50 mV after the X excursion is subtracted.
 
 ## Bias
 
-IREF enters a self-cascoded NMOS input (W = 2/4 um under W = 16/2 um, both gates on IREF), which needs
+IREF enters a self-cascoded NMOS input (W = 2/4 um under W = 16/4 um, both gates on IREF), which needs
 only about 0.4 V of drain voltage. NMOS legs of the same finger copy 5/16 of IREF always and 15/16 more
 when RNG is high, so the 4 mA range is exactly four times the 1 mA range. RNG switches an NMOS leg only,
-because a VDDD-level gate cannot turn off a PMOS on VDDA. The PMOS mirrors are pfet_01v8_lvt, because the
-plain pfet_01v8 needs about 1.25 V of gate drive at this current density and leaves no headroom at
-1.62 V (doc/failures/bias-pfet-headroom.md). They source IREP = 16 I_LSB into the replica.
+because a VDDD-level gate cannot turn off a PMOS on VDDA. The range switch is 32 um wide, so the range
+leg's drain stays within about 70 mV of VBP. The PMOS mirrors are pfet_01v8_lvt, because the plain
+pfet_01v8 needs about 1.25 V of gate drive at this current density and leaves no headroom at 1.62 V
+(doc/failures/bias-pfet-headroom.md). They source IREP = 16 I_LSB into the replica.
+
+The PMOS mirror is a low-voltage cascode mirror. For IREP = 640/255 × IREF the output side is 2 × 256/255
+times the input, and MPO's width sits 0.2 % below that to centre the systematic errors that are left (see
+the table). The cascode gates get their own bias VCM from a diode fed by one NMOS finger always and two
+more when RNG is high. Because VCM follows the range, MPD and MPO keep about 0.3 to 0.45 V of source-drain
+voltage in both ranges and stay saturated, and MPDC stays saturated at ff_split in the 1 mA range, where
+MPD's V_SG is lowest. A fixed VCP, as in the first cut, could not do both
+(doc/failures/bias-irep-corners.md). VCP is still there and now only biases the 5 uA top-up of the VBC
+leg, which must not follow the range.
 
 The replica's 16 units sit under their own 16-finger cascode (gyra_cell_r), so their drains are at the
 cells' V(CS) and the mirror copies IREP into every unit at the same drain voltage. Without it the
@@ -107,17 +117,26 @@ low at 4 mA and 2.9 % low at 1 mA.
 
 VBC comes from a replica stack, a diode-connected cascode finger on four triode unit replicas whose
 gates are on VBN, fed by a PMOS leg that follows RNG. It puts CS about 0.1 V above the unit's V_DSAT in
-each range and tracks the corners. VBC carries 14.6 pF of the kit's MIM capacitor. There is no feedback
-amplifier and no self-biased loop, so no stability or start-up check applies.
+each range and tracks the corners. The leg's PMOS (MPV, 34 um) sets VBC, and a change of 1 um moves VBC
+by about 10 mV. VBC carries 14.6 pF of the kit's MIM capacitor. There is no feedback amplifier and no
+self-biased loop, so no stability or start-up check applies.
 
 | bias_dc bench, schematic | IREP error | V(CS) margin | Bias power | RNG settling to 0.5 LSB |
 |---|---|---|---|---|
-| tt, 4 mA | +0.079 % | 110 mV | 318 uW | 109 ns |
-| tt, 1 mA | +0.095 % | 109 mV | 102 uW | 109 ns |
-| ss_hot, 4 mA | −0.358 % | 120 mV | 282 uW | 121 ns |
-| ff_split, 4 mA | +0.194 % | 75 mV | 285 uW | 116 ns |
+| tt, 4 mA | −0.007 % | 107 mV | 351 uW | 236 ns |
+| tt, 1 mA | +0.260 % | 126 mV | 115 uW | 236 ns |
+| ss_cold, 4 mA | −0.284 % | 123 mV | 314 uW | 219 ns |
+| ss_cold, 1 mA | −0.069 % | 131 mV | 103 uW | 219 ns |
+| ss_hot, 4 mA | −0.196 % | 117 mV | 312 uW | 264 ns |
+| ss_hot, 1 mA | +0.045 % | 139 mV | 102 uW | 264 ns |
+| ff_split, 4 mA | +0.045 % | 72 mV | 315 uW | 258 ns |
+| ff_split, 1 mA | +0.286 % | 110 mV | 103 uW | 258 ns |
 
-These errors include about +0.09 % from the 10 Mohm that the bench puts across its IREF source.
+These errors include about +0.08 % from the 10 Mohm that the bench puts across its IREF source. What is
+left is the self-cascodes' finite output resistance against the difference between VBP and the IREF node
+(about −0.15 V at ss_cold and +0.3 V at tt in the 1 mA range), and the cascode mirror's drain difference
+between VBP and VBN. RNG settling is slower than in the first cut (109 to 121 ns) because VCM must settle
+too, and it stays well inside the 1 us that the plan allows.
 
 ## Driver
 
@@ -126,21 +145,33 @@ local clock buffer drives two PMOS pass gates, which write the true and compleme
 weak keepers while CLK is low. A cross-coupled pair of NOR gates with weak series pull-ups lets each of its
 outputs rise only after the other has fallen, which lowers the crossing of its own pair. The output
 inverters turn that into a high crossing at the switch gates, so both switches conduct for a moment and X
-stays put (make-before-break). A dummy inverter balances the loads of the true and complement data
-nodes, which had made the delay depend on the data (doc/failures/drv-data-skew.md).
+stays put (make-before-break).
 
-| drv_tran bench, schematic | tt | ss_hot | ff_split |
-|---|---|---|---|
-| CLK falling to SP/SN crossing, rising and falling bit | 0.348 / 0.349 ns | 0.495 / 0.497 ns | 0.260 / 0.260 ns |
-| Crossing, as a share of VDDD | 0.985 | 0.993 | 0.969 |
-| Worst 10–90 % edge at the switch gates | 128 ps | 174 ps | 111 ps |
-| X excursion, down and up | 25 / 47 mV | 19 / 57 mV | 38 / 64 mV |
-| Power per driver, clock share included | 54 uW | 44 uW | 69 uW |
+The true data D and the complement DBB come from two separate inverter chains on DB (DB to D, and DB to
+DBI to DBB), so the two data nodes carry the same load and neither feeds the other. When a pass gate
+opens, the latch node that falls dumps its charge into its data node. In the first cut D also drove the
+inverter that makes DBB, so that charge slowed the complement side, and a falling bit came 2 ps after a
+rising one at the slow corners (doc/failures/drv-data-skew.md, doc/failures/drv-corner-edges.md).
 
-The edge at ss_hot (174 ps against 150 ps) and the rise of X at ff_split (64 mV against 60 mV) miss
-their budgets. These are budgets of the plan, not rows of the specification, and they are left for the
-corner work. A hold test with DIN changing 0.15 ns after CLK rising disturbs SP and SN by less than
-0.3 mV at every corner run.
+The output NMOS (1.7 um) sets the break edge, which must stay within 150 ps at ss and soft enough to keep
+the X dip small. The output PMOS (3.8 um, two fingers) sets the make edge. Note that X rises mostly
+because SP's edge couples into X through the switch that is still off, and the switch that is on carries
+that rise over to SN. A faster make edge lifts X further, so this PMOS is no larger than the 150 ps edge
+needs. The drv_tran bench loads each driver with the real unary cell (16 gyra_slice leaves on 16 unit
+sources, 10 fF of wire on each gate line) with an ideal bias at the 4 mA currents.
+
+| drv_tran bench, schematic | tt | ss_cold | ss_hot | ff_split |
+|---|---|---|---|---|
+| CLK falling to SP/SN crossing | 0.348 ns | 0.545 ns | 0.493 ns | 0.261 ns |
+| Rising against falling bit | 0.10 ps | 0.18 ps | 0.15 ps | 0.07 ps |
+| Crossing, as a share of VDDD | 0.978 | 0.993 | 0.989 | 0.959 |
+| Worst 10–90 % edge at the switch gates (at most 150 ps) | 108 ps | 133 ps | 143 ps | 94 ps |
+| X excursion, down and up (at most 60 mV) | 30 / 43 mV | 20 / 58 mV | 21 / 54 mV | 50 / 59 mV |
+| Power per driver, clock share included | 55 uW | 43 uW | 44 uW | 70 uW |
+
+A hold test with DIN changing 0.15 ns after CLK rising disturbs SP and SN by less than 0.3 mV at every
+corner run. Where the first cut missed (a 174 ps edge at ss_hot, X lifted by 64 mV at ff_split on the
+bench's old stand-in load), the note doc/failures/drv-corner-edges.md gives the cause and the runs.
 
 ## Whole DAC
 
@@ -161,13 +192,38 @@ The worst INL of the 20 mismatch samples at tt is 0.12 LSB in the 4 mA range and
 1 mA range, and the worst supply gain over all samples and corners is −74.0 dB from VDDA and −60.4 dB
 from VDDD. Power at tt is 9.20 mW in the 4 mA range and 3.24 mW in the 1 mA range.
 
-Three things stand out for the corner work. First, at ss_hot the level error drifts by up to 0.9 LSB
-between 100 and 250 ns, after the warm-up steps, which is about 1 % of full scale. The cause is not
-found yet. Together with IREP sitting 0.36 % low there, it takes the ideal-line error over 1 LSB, and
-the project's full_scale row stands on the pending list. Second, VBN moves by 0.24 to 0.38 mV in a
-full-scale step, against the plan's budget of 0.1 mV. Third, the driver misses two of the plan's own
-budgets at the corners (the 150 ps edge at ss_hot and the 60 mV X excursion at ff_split), while every
-row of the specification is met.
+The level and VBN figures of that run are not to be trusted. Its transient benches ran with device
+bypass, which kept the 255 unit sources at stale currents while VBN moved by less than about 0.8 mV, so
+the levels wandered by up to 0.9 LSB at ss_hot and VBN seemed to move by 0.24 to 0.38 mV
+(doc/failures/bench-device-bypass.md). The benches now run without bypass. Since that run the bias, the
+driver and the benches have changed, and these whole-DAC runs were made on the schematic:
+
+| Figure | tt | ss_cold | ss_hot | ff_split |
+|---|---|---|---|---|
+| Level error against the endpoint line, 4 mA / 1 mA (levels) | not run | not run | 0.0030 / 0.0008 LSB | not run |
+| Level error against the ideal line, 4 mA / 1 mA (levels) | not run | not run | 0.333 / 0.080 LSB | not run |
+| Worst ramp step against the mean step, 4 mA / 1 mA (levels) | not run | not run | 0.0002 / 0.0001 LSB | not run |
+| Settling to 0.5 LSB, 4 mA (settle) | 0.944 ns | 1.18 ns | 1.16 ns | 0.776 ns |
+| VBN peak move in a full-scale step, 4 mA (settle) | 0.040 mV | 0.066 mV | 0.075 mV | 0.046 mV |
+
+At ss_hot the 4 mA range's ideal-line error is the gain error alone, −0.26 % of full scale, of which the
+bias gives −0.20 % (bias_dc bench). The other −0.06 % lies between IREP and the cells' currents and
+was not traced further. Each levels run took about 38 CPU-minutes on a busy machine,
+against 9 in the plan's CPU table, so the CI budget no longer closes with the levels bench as it is.
+
+### VBN during a step
+
+VBN carries about 44 pF (271 unit gates of 161 fF each at ss_hot, and 0.5 pF of wiring) and recovers
+through the replica with a time constant of about 18 ns in the 4 mA range, so its kick is budgeted as an
+amplitude of at most 0.1 mV. The kick comes from X. In a full-scale step every switch source rises by
+about 54 mV at ss_hot during the make-before-break overlap, and the cascodes pass about 1/33 of that to
+CS, 1.65 mV. The 255 unit sources couple CS into VBN through their gate-drain capacitance (6.4 fF each,
+1.6 pF in all), which predicts 0.061 mV against the 0.074 mV seen in a settle run with every CS node
+saved. REP (0.29 mV) and VBC (0.36 mV) add little, because only the 16 replica units and the replica's
+cascode tie them to VBN. The settle bench gave at most 0.075 mV on that schematic, with the core's estimated wire loads.
+On the extracted core the sign-off run of commit 5dd5108 gives 0.25 to 0.40 mV (0.30 mV at tt, 0.40 mV at
+ff_split), so the budget is not met there. The difference between the two has not been traced yet, and
+the budget stands on the pending list rather than as a row.
 
 ## Dynamic linearity
 
