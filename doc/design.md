@@ -1,10 +1,11 @@
 # GYRA design note
 
 GYRA steers 255 equal unit currents, grouped into 15 unary cells of 16 units and binary cells of 8, 4, 2
-and 1, between two outputs that return through 50 ohm to VDDA. The sizes below are those of the first
-transistor-level cut. Every number comes from a schematic simulation made before the core was drawn and
-names the bench and corner that gave it. The note on the drawn core gives the layout and its extracted figures. Block benches run through `signoff sim signoff/gyra.toml BENCH --corner
-CORNER`, and those that read device parameters need `--schematic`.
+and 1, between two outputs that return through 50 ohm to VDDA. Every number here comes from a schematic
+simulation and names the bench and corner that gave it. The note on the drawn core gives the layout and
+its extracted figures, and the README the sign-off run on the extracted core. Block benches run through
+`signoff sim signoff/gyra.toml BENCH --corner CORNER`, and those that read device parameters need
+`--schematic`.
 
 ## Signal path
 
