@@ -16,7 +16,7 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean
+.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean crossed
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates patterns layout
@@ -100,3 +100,8 @@ plots: all gnuplot
 
 clean:
 	rm -rf $(BUILD)
+
+# block benches at crossed corners, outside CI (CROSSED is the run folder)
+CROSSED ?= $(BUILD)/crossed/runs
+crossed: all
+	bash benches/crossed/run.sh $(CROSSED)
