@@ -254,3 +254,96 @@ measures that delay again and stops with an error when a rising or falling DIN i
 the latch's hold margin is tested at the tdec of every corner. The copy has 1 ps edges because an XSPICE
 bridge sees a threshold crossing only at a simulator time point, and with a 100 ps edge the instant it
 reported moved with the time step, which made the first calibration miss by up to 50 ps.
+
+## Crossed corners
+
+The four locked corners pair each process corner with one setting of supply and temperature. To see
+whether a block stops working between them, we ran the three block benches once at crossings that the
+specification's ranges allow (each supply from 1.62 to 1.98 V, −10 to 70 C). These runs judge no row and
+are not part of CI. `make crossed` reruns them from benches/crossed/gyra_crossed.toml and prints the
+figures, in about 10 minutes with two ngspice runs at a time. Each figure below comes from
+`signoff sim benches/crossed/gyra_crossed.toml BENCH --corner CROSSING`, with `--schematic --at rng=0,1`
+for bias_dc and cell_ac, and is from the schematic.
+
+| Crossing | Process | Temperature | VDDA | VDDD | res, cap | tdec |
+|---|---|---|---|---|---|---|
+| ss_cold_vddd_high | ss | −10 C | 1.62 V | 1.98 V | high | 1.5 ns |
+| ff_hot_low | ff | 70 C | 1.62 V | 1.62 V | low | 0.2 ns |
+| ff_cold_high | ff | −10 C | 1.98 V | 1.98 V | low | 0.2 ns |
+| ss_cold_rc_low | ss | −10 C | 1.62 V | 1.62 V | low | 1.5 ns |
+| ss_hot_rc_low | ss | 70 C | 1.62 V | 1.62 V | low | 1.5 ns |
+| ff_split_rc_high | ff | 70 C | 1.62 V | 1.98 V | high | 0.2 ns |
+| sf_hot_low, fs_hot_low | sf, fs | 70 C | 1.62 V | 1.62 V | typical | 1.5 ns |
+| sf_split, fs_split | sf, fs | 70 C | 1.62 V | 1.98 V | typical | 0.2 ns |
+
+Each crossing takes tdec from the nearest locked corner. The three res and cap crossings keep the
+temperature and supplies of ss_cold, ss_hot and ff_split and swap res and cap. In the kit these two
+settings reach only resistors and capacitors, and the only one in these blocks is the MIM capacitor on
+VBC, so the cell and driver benches give exactly the figures of the locked corner there, and the bias
+moves only its RNG settling, by about 2 ns. The skewed
+corners run the driver alone (sf is slow NMOS with fast PMOS, fs the reverse). We ran each at low VDDD and
+70 C, where the edges are slowest (as at ss_hot), and at VDDD 1.98 V over VDDA 1.62 V, where X is kicked
+hardest (as at ff_split).
+
+The IREP error has no budget of its own in this note, so we hold it to the full-scale row. A gain error
+of 0.78 % of full scale puts the end codes 1 LSB off the ideal line.
+
+| bias_dc | IREP error, 4 / 1 mA | V(CS) margin, 4 / 1 mA | RNG settling | Met |
+|---|---|---|---|---|
+| Budget | within ±0.78 % | at least 50 mV | at most 1 us | |
+| ss_cold_vddd_high | −0.270 / −0.069 % | 129 / 135 mV | 219 ns | yes |
+| ff_hot_low | −0.012 / +0.286 % | 67 / 105 mV | 257 ns | yes |
+| ff_cold_high | +0.200 / +0.503 % | 85 / 114 mV | 213 ns | yes |
+| ss_cold_rc_low | −0.284 / −0.069 % | 123 / 131 mV | 220 ns | yes |
+| ss_hot_rc_low | −0.196 / +0.045 % | 117 / 139 mV | 266 ns | yes |
+| ff_split_rc_high | +0.045 / +0.286 % | 72 / 110 mV | 256 ns | yes |
+
+At ff_cold_high the 1 mA range comes out 0.50 % high, the largest IREP error of any corner run, which is
+0.64 LSB at the end codes from the bias alone. The bias there also draws 388 uW in the 4 mA range,
+against 315 uW at ff_split.
+
+The cell_ac table gives the margins of the on cell in the 4 mA range in mV, with 60 mV of X excursion
+subtracted from the cascode and switch. The switch must also keep its threshold above
+VDDD − VDDA + 0.2 V. The 1 mA range has more margin at every crossing, the least being a source margin of
+91 mV at ss_hot_rc_low.
+
+| cell_ac, 4 mA | Source | Cascode | Switch | Switch V_T, bound | Switched impedance at 100 MHz | Met |
+|---|---|---|---|---|---|---|
+| Budget | at least 50 | at least 50 | above 0 | V_T above bound | at least 200 kohm | |
+| ss_cold_vddd_high | 136 | 406 | 316 | 0.960 V, 0.56 V | 526 kohm | yes |
+| ff_hot_low | 78 | 194 | 506 | 0.811 V, 0.20 V | 487 kohm | yes |
+| ff_cold_high | 140 | 539 | 575 | 0.884 V, 0.20 V | 526 kohm | yes |
+| ss_cold_rc_low | 130 | 101 | 633 | 0.924 V, 0.20 V | 565 kohm | yes |
+| ss_hot_rc_low | 72 | 96 | 575 | 0.873 V, 0.20 V | 527 kohm | yes |
+| ff_split_rc_high | 83 | 499 | 187 | 0.840 V, 0.56 V | 392 kohm | yes |
+
+Note that the cell bench as it stands stops with an ngspice error, because one line still reads the
+off switch as xcellon.xmsn, a device that went away when the cell was cut into slices. `make crossed`
+runs a copy with that path pointed at the first slice (xcellon.xs1.xmsn). The line only feeds the
+zone-3 estimate of C1, so none of the figures above depends on it.
+
+| drv_tran | CLK falling to crossing | Rising against falling bit | Crossing, share of VDDD | Worst edge | X down / up | Met |
+|---|---|---|---|---|---|---|
+| Budget | at most 0.7 ns | at most 2 ps | high | at most 150 ps | at most 60 / 60 mV | |
+| ss_cold_vddd_high | 0.348 ns | 0.10 ps | 0.980 | 103 ps | 35 / 46 mV | yes |
+| ff_hot_low | 0.355 ns | 0.13 ps | 0.975 | 115 ps | 30 / 42 mV | yes |
+| ff_cold_high | 0.265 ns | 0.07 ps | 0.965 | 87 ps | 49 / 56 mV | yes |
+| ss_cold_rc_low | 0.545 ns | 0.18 ps | 0.992 | 134 ps | 21 / 59 mV | yes |
+| ss_hot_rc_low | 0.493 ns | 0.15 ps | 0.988 | 144 ps | 23 / 55 mV | yes |
+| ff_split_rc_high | 0.261 ns | 0.07 ps | 0.958 | 94 ps | 52 / 61.2 mV | no, X rises 61.2 mV |
+| sf_hot_low | 0.448 ns | 0.18 ps | 0.980 | 129 ps | 28 / 43 mV | yes |
+| fs_hot_low | 0.397 ns | 0.14 ps | 0.984 | 130 ps | 24 / 49 mV | yes |
+| sf_split | 0.312 ns | 0.09 ps | 0.963 | 104 ps | 49 / 55 mV | yes |
+| fs_split | 0.285 ns | 0.08 ps | 0.970 | 104 ps | 40 / 58 mV | yes |
+
+The one miss is not caused by the crossing. The locked ff_split gives the same 52.4 / 61.2 mV today
+(`signoff sim signoff/gyra.toml drv_tran --corner ff_split`), and ss_cold gives 21 / 59.1 mV, so the
+ff_split and ss_cold columns of the driver table above no longer hold for this schematic. That table was
+made before the slice took the X island as drawn (0.695 um² in all, where the earlier schematic gave the
+three devices 1.5 um²). The smaller island puts less capacitance on X, so the same make edge lifts it
+further. The drv_tran deck of that ff_split run, edited by hand to the earlier junction areas on X, gives
+49.5 / 58.6 mV, which matches the table. One driver size alone does not close it at ff_split. With the
+output PMOS at 3.4 um in place of 3.8 um X rises by 59.9 mV, but the crossing falls to 0.939 of VDDD and X
+dips by 77.6 mV, and the break pull-down at 1.5 or 1.9 um leaves the rise at 61.3 or 61.1 mV. A larger
+island does close it, at a price in impedance. The cell_ac deck of ff_split_rc_high, edited the same way,
+gives 322 kohm of switched impedance at 100 MHz against 392 kohm with the island as drawn.
