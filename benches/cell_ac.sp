@@ -154,15 +154,16 @@ let vgsteff_sw = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[vgsteff]
 print vgst_src vgst_casc vgst_sw vth_sw vgsteff_casc vgsteff_sw
 
 * zone-3 terms: gains, C0 on CS and C1 on X, and the impedance they predict at 100 MHz
+* The cell is sixteen slices in parallel, so C1 is sixteen slices' X and C0 takes sixteen cascode sources.
 let a_sw = 1 + (@m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[gds]
 let a_casc = 1 + (@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gm] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gmbs]) / @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[gds]
 let c_unit = @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[capbd] + @m.xuon1.xm1.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xuon1.xm1.msky130_fd_pr__nfet_01v8[cgd])
 let c_cas_s = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgs])
-let c0_ff = 1e15 * (16 * c_unit + c_cas_s + 40f)
+let c0_ff = 1e15 * (16 * c_unit + 16 * c_cas_s + 40f)
 let c_cas_d = @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[capbd] + @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgdo] + abs(@m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgd])
 let c_sw_on = @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[cgs])
-let c_sw_off = @m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xmsn.msky130_fd_pr__nfet_01v8[cgs])
-let c1_ff = 1e15 * (c_cas_d + c_sw_on + c_sw_off + 2f)
+let c_sw_off = @m.xcellon.xs1.xmsn.msky130_fd_pr__nfet_01v8[capbs] + @m.xcellon.xs1.xmsn.msky130_fd_pr__nfet_01v8[cgso] + abs(@m.xcellon.xs1.xmsn.msky130_fd_pr__nfet_01v8[cgs])
+let c1_ff = 1e15 * 16 * (c_cas_d + c_sw_on + c_sw_off)
 let c_switch_gate_ff = 1e15 * (c_sw_on - @m.xcellon.xs1.xmsp.msky130_fd_pr__nfet_01v8[capbs])
 let c_casc_overlap_ff = 1e15 * @m.xcellon.xs1.xmc.msky130_fd_pr__nfet_01v8[cgdo]
 let lcasc_bound_um = 4 * (vgst_casc / vgst_sw)^2 * 0.15

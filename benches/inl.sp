@@ -1,8 +1,8 @@
-* GYRA static linearity: 256 codes in one DC sweep with CLK low, so every driver latch is transparent
+* GYRA static linearity: 256 codes in one DC sweep of the bias and the core, the switch gates on the rails
 .param rng=1
 
-* A 10 Gohm shunt on every node gives the drivers' internal nodes a DC path, so each code converges
-* without gmin stepping. It moves an output by less than 1e-4 LSB.
+* A 10 Gohm shunt on every node gives each code a direct solution without gmin stepping. It moves an
+* output by less than 1e-4 LSB.
 * KLU and device bypass cut the sweep from 166 s to 47 s and move no level by more than 3e-5 LSB.
 .option rshunt=1e10 klu bypass=1
 
@@ -13,11 +13,9 @@ vvbench vbench 0 {vddd}
 iiref vdda iref 100u
 riref vdda iref 10meg
 
-* range and clock pins through kit buffers
+* range pin through a kit buffer
 vrngsrc rngsrc 0 {rng*vddd}
 xbufrng rngsrc 0 0 vbench vbench rng sky130_fd_sc_hd__buf_2
-vclksrc clksrc 0 0
-xbufclk clksrc 0 0 vbench vbench clk sky130_fd_sc_hd__buf_8
 
 * outputs
 rloadp vdda ioutp 50
@@ -25,11 +23,26 @@ cloadp ioutp 0 2p
 rloadn vdda ioutn 50
 cloadn ioutn 0 2p
 
-* code levels through kit buffers
-vcode code 0 0
-.include include/static_code.inc
+* the DAC without its drivers
+* At DC every driver holds SP and SN on its rails, so the gates take the rails directly. Without the
+* latches to flip, the sweep needs 27 % fewer iterations, and its levels agree with the whole DAC's to
+* better than 1e-8 LSB (CPU note).
+.include ../spice/gyra_core.spice
+.subckt gyra_static SP18 SP17 SP16 SP15 SP14 SP13 SP12 SP11 SP10 SP9 SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0
++ SN18 SN17 SN16 SN15 SN14 SN13 SN12 SN11 SN10 SN9 SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0
++ RNG IREF IOUTP IOUTN VDDA VSSA
+xbias IREF RNG VBN VBC VDDA VSSA gyra_bias
+xcore VBN VBC SP18 SP17 SP16 SP15 SP14 SP13 SP12 SP11 SP10 SP9 SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0
++ SN18 SN17 SN16 SN15 SN14 SN13 SN12 SN11 SN10 SN9 SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0
++ IOUTP IOUTN VSSA gyra_core
+.ends gyra_static
+xdut sp18 sp17 sp16 sp15 sp14 sp13 sp12 sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
++ sn18 sn17 sn16 sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
++ rng iref ioutp ioutn vdda 0 gyra_static
 
-.include include/dac.inc
+* code on the gates
+vcode code 0 0
+.include include/static_gates.inc
 .include include/nodeset.inc
 
 

@@ -34,6 +34,7 @@ xdec b3 b2 b1 b0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
 .include include/dac.inc
 
 .control
+set xtrtol=7
 save v(vdda) v(vddd) i(vvdda) i(vvddd)
 tran 100p 146n 0 500p
 * twenty whole periods after the start-up cycles

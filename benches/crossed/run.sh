@@ -6,11 +6,7 @@ config=benches/crossed/gyra_crossed.toml
 supply_corners="ss_cold_vddd_high ff_hot_low ff_cold_high ss_cold_rc_low ss_hot_rc_low ff_split_rc_high"
 skew_corners="sf_hot_low fs_hot_low sf_split fs_split"
 
-# cell bench with the off switch's path
-# The cell bench still reads the off switch as xcellon.xmsn, which the sliced cell no longer has, and
-# ngspice voids the whole run on that error. The copy reads the first slice's switch instead.
-mkdir -p build/crossed "$out"
-sed 's/@m\.xcellon\.xmsn\./@m.xcellon.xs1.xmsn./g' benches/cell_ac.sp > build/crossed/cell_ac.sp
+mkdir -p "$out"
 
 # run list
 runs() {

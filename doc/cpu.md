@@ -77,6 +77,53 @@ bypass off and the default tolerances it gave level_err_lsb = 0.0444 and level_i
 in 3659 CPU-seconds, and with the settings taken 0.0443 and 0.1323 in 1227 CPU-seconds, with no sample
 more than 0.0005 LSB apart and DIN 18 and 20 ps from tdec. Both ran while the machine was fully loaded.
 
+## Decoder clock, event time points and trtol
+
+On the extracted core the levels bench with those settings still took about 23 CPU-minutes a run. A
+200 ns window at tt in the 4 mA range (commit 26776db) had 2874 time points and 11861 Newton iterations,
+and 68 points in every 5 ns cycle. Two of every three came after breakpoints. ngspice cuts the step to a
+tenth of the next breakpoint interval after each one, then lets it double back to the maximum, and the
+decoder's analog clock copy had 1 ps edges, so each of its two edges in a cycle cost about 16 points. The
+copy fed an adc_bridge, which reports a crossing only at a time point, and needed those edges to hold
+its instant.
+
+The decoder's clock is now digital: a d_source reads its edges from build/patterns/clock.vec and a
+d_buffer delays them by 1 ns less the advance, so no analog edge is left. That alone left the levels as
+they were and took a quarter of the iterations. It also showed a timing fault of the deck as it stood. A
+bridge starts DIN's ramp at the decoder's event, which the analog solver does not see, so when a step
+passes over the event the ramp starts up to one step early. In the main run DIN came 54 ps earlier than
+in the calibration runs, whose maximum step is shorter. With trtol at 7 the same gave 66 ps and failed the
+alignment check. A pulse source now puts a breakpoint on every decoder event, with its other edge on the
+pin clock's rise so that it adds none of its own, and DIN then sits where the calibration put it. With
+that in place the usual trtol of 7 is safe, and `set xtrtol=7` restores it, because ngspice sets 1 as soon
+as XSPICE devices are present.
+
+| 200 ns at tt, 4 mA, extracted core | Time points | Iterations | align_err_ps | Largest level move (LSB) |
+|---|---|---|---|---|
+| deck as it stood | 2874 | 11861 | 20.5 | reference |
+| analog clock copy with a 1 ns falling edge | 2646 | 11073 | 20.5 | 0.0002 |
+| digital decoder clock | 1851 | 8643 | 22.2 | 0.0000 |
+| the same, trtol 7 | 1337 | 6784 | 65.8, fails | not taken |
+| the same, trtol 7, chgtol 1e-11 | 1309 | 6602 | 65.8, fails | not taken |
+| digital clock, event breakpoints, trtol 1 | 2245 | 9825 | 18.1 | 0.0000 |
+| digital clock, event breakpoints, trtol 7 (taken) | 1599 | 7647 | 17.0 | 0.0004 |
+| the same, 1 ns maximum step (taken) | 1529 | 7432 | 17.0 | 0.0001 against the row above |
+| the same, chgtol 1e-11 | 1482 | 7502 | 17.0 | 0.0047, not taken |
+| the same, bridges on DIN without the kit buffers (taken) | 1573 | 7454 | 2.4 | 0.0000 |
+| pin clock as a tanh of a sine, trtol 7 | 865 | 5159 | 280, fails | not taken |
+
+The smooth pin clock has no breakpoints at all, and with trtol at 7 the solver then stepped over the CLK
+pin's edges: the second and third rising edges came 5.06 ns apart. The kit buffer on each DIN stood for a
+flop's output stage. DIN now comes straight from the bridges with 100 ps edges, which the drivers' input
+inverters take as well, and the delay of the 19 buffers (6 % of the run) no longer needs calibrating.
+
+The whole levels run confirms it. At tt in the 4 mA range the deck as it stood gave level_err_lsb =
+0.0437, level_ideal_err_lsb = 0.0333 and ramp_step_err_lsb = 0.0404, and the deck with the settings
+taken gave 0.0439, 0.0333 and 0.0405 in 759 CPU-seconds, with no sample of the 275 more than 0.0008 LSB
+apart and DIN 2.4 ps from tdec. At ff_split in the 1 mA range, where DIN had been 44.8 ps from tdec in
+the last sign-off run, it is now 1.5 ps off, with 0.094, 0.558 and 0.088 LSB against that run's 0.095,
+0.558 and 0.088 LSB, in 782 CPU-seconds. Both ran with about six other simulations on the machine.
+
 ## Settle and power benches
 
 | Bench at tt on the extracted core, setting | CPU | Figure |
@@ -89,12 +136,29 @@ more than 0.0005 LSB apart and DIN 18 and 20 ps from tdec. Both ran while the ma
 | power, 4 mA, bypass off, chgtol = 1e-12 | 217 s | 9.409 mW |
 | power, 4 mA, bypass off, chgtol = 1e-12, 500 ps maximum step (taken) | 214 s | 9.443 mW |
 
-The settling time is read where the output enters the ±0.5 LSB band, and the tail approaches the band
-slowly, so it moves with the waveform's finest detail. The settle bench keeps the default tolerances with
-bypass off. The power figure moves by 1.1 % with the levels bench's settings, which the 20 mW limit leaves
-room for, and the power bench takes them. CPU times were taken while other simulations shared the machine
-and carry about 30 % of noise between runs, so the counts of time points and iterations are the better
-guide.
+The settling time is read where the output enters the ±0.5 LSB band, 0.8 mV at a level of about 1.6 V,
+so it moves with the waveform's finest detail. Reference runs with reltol = 1e-4 and a 10 ps maximum step
+put it at 1.1789 ns at tt, on the deck with the digital decoder clock (1.1763 ns on the deck as it stood).
+With the default 100 ps maximum step the bench read about 140 ps early, on both decks.
+
+| Settle at tt on the extracted core, setting | CPU | Settling time |
+|---|---|---|
+| deck as it stood (analog clock copy) | not timed | 1.0328 ns |
+| digital decoder clock and event breakpoints | not timed | 1.0547 ns |
+| the same, reltol = 1e-4 | 454 s | 1.1399 ns |
+| the same, 10 ps maximum step | 547 s | 1.1800 ns |
+| the same, reltol = 1e-4 and 10 ps maximum step (reference) | about 860 s | 1.1789 ns |
+| bridges on DIN without the kit buffers, default step | 247 s | 1.0417 ns |
+| the same, 20 ps maximum step | 347 s | 1.1628 ns |
+| the same, 20 ps maximum step, trtol 7 (taken) | 302 s | 1.1691 ns |
+| the same, 10 ps maximum step, trtol 7 | 503 s | 1.1736 ns |
+
+The settle bench now takes a 20 ps maximum step with trtol at 7, 10 ps from the reference at the cost of
+the old default. The power figure moves by 1.1 % with the levels bench's settings, which the 20 mW limit
+leaves room for, and the power bench takes them, and trtol at 7 as well: 9.486 mW became 9.508 mW at tt in
+the 4 mA range, and the run took 139 s of wall time against 229 s beside the same load. CPU times were
+taken while other simulations shared the machine and carry about 30 % of noise between runs, so the counts
+of time points and iterations are the better guide.
 
 ## INL and AC benches
 
@@ -110,10 +174,12 @@ guide.
 | zout as it stood | 13.7 s | |
 | zout with KLU | 11.9 s | none in the printed figures (taken) |
 
-The INL sweep needs about 26 Newton iterations per code however few switches move, because every step
-flips at least one buffer, latch and driver chain, and a sweep with nothing moving needs two. A PSRR run
-spends about 4 s reading the models and 3.6 s in each of its two AC analyses, most of which is the
-operating point found again by gmin stepping.
+The INL sweep needed about 27 Newton iterations per code. It now drives the switch gates straight from
+the code, because at DC every driver holds SP and SN on its rails, and leaves the drivers and their input
+buffers out. At tt in the 4 mA range on the extracted core that cut the sweep from 7046 to 5108
+iterations and its analysis from 51.6 s to 34.7 s, nominal and the first mismatch sample alike, and no
+level moved by as much as 1e-8 LSB. A PSRR run spends about 8 s reading and expanding the netlist and 5 s
+in its two operating points and AC sweeps.
 
 ## Decoder alignment check
 

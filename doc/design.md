@@ -161,14 +161,20 @@ that rise over to SN. A faster make edge lifts X further, so this PMOS is no lar
 needs. The drv_tran bench loads each driver with the real unary cell (16 gyra_slice leaves on 16 unit
 sources, 10 fF of wire on each gate line) with an ideal bias at the 4 mA currents.
 
-| drv_tran bench, schematic | tt | ss_cold | ss_hot | ff_split |
+| drv_tran bench, schematic (`signoff sim signoff/gyra.toml drv_tran --corner CORNER`, this tree) | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
 | CLK falling to SP/SN crossing | 0.348 ns | 0.545 ns | 0.493 ns | 0.261 ns |
 | Rising against falling bit | 0.10 ps | 0.18 ps | 0.15 ps | 0.07 ps |
-| Crossing, as a share of VDDD | 0.978 | 0.993 | 0.989 | 0.959 |
-| Worst 10–90 % edge at the switch gates (at most 150 ps) | 108 ps | 133 ps | 143 ps | 94 ps |
-| X excursion, down and up (at most 60 mV) | 30 / 43 mV | 20 / 58 mV | 21 / 54 mV | 50 / 59 mV |
+| Crossing, as a share of VDDD | 0.978 | 0.992 | 0.988 | 0.958 |
+| Worst 10–90 % edge at the switch gates (at most 150 ps) | 108 ps | 134 ps | 144 ps | 94 ps |
+| X excursion, down and up (at most 60 mV) | 33 / 45 mV | 21 / 59 mV | 23 / 55 mV | 52 / 61 mV |
 | Power per driver, clock share included | 55 uW | 43 uW | 44 uW | 70 uW |
+
+At ff_split X rises 61.2 mV, 1.2 mV over its budget. The earlier figures of this table (50 / 59 mV there)
+came from a slice schematic that gave X 1.5 um² of junction. The drawn island is 0.695 um², so the same
+make edge lifts it further. The crossed-corner section below gives the attempts to close it, and the
+miss stands on the pending list. The cell's margins already allow for 60 mV of X, and at ff_split the
+switch keeps 187 mV beyond that.
 
 A hold test with DIN changing 0.15 ns after CLK rising disturbs SP and SN by less than 0.3 mV at every
 corner run. Where the first cut missed (a 174 ps edge at ss_hot, X lifted by 64 mV at ff_split on the
@@ -248,12 +254,17 @@ turns that netlist into a SPICE subcircuit with supplies for the power bench.
 
 The levels and settle benches run the decoder as a d_cosim model with its outputs delayed by tdec, then
 through 100 ps bridges and one kit buffer each, as the decoder's flops would drive the drivers. The
-decoder is clocked from a copy of the CLK source advanced by the bridge and buffer delays, which two short
-runs at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main run
-measures that delay again and stops with an error when a rising or falling DIN is more than 50 ps off, so
-the latch's hold margin is tested at the tdec of every corner. The copy has 1 ps edges because an XSPICE
-bridge sees a threshold crossing only at a simulator time point, and with a 100 ps edge the instant it
-reported moved with the time step, which made the first calibration miss by up to 50 ps.
+decoder's clock is a digital copy of the CLK pin's, advanced by the bridge and buffer delays, which two
+short runs at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main
+run measures that delay again and stops with an error when a rising or falling DIN is more than 50 ps
+off, so the latch's hold margin is tested at the tdec of every corner.
+
+Two details keep that timing exact. The copy comes from a vector file through a digital delay, because
+an analog copy through an XSPICE bridge is seen only at simulator time points and needed 1 ps edges to
+hold its instant. And a pulse source puts a breakpoint on every decoder event, because a bridge starts
+its ramp at the event while the solver, which does not see digital events, may already have stepped past
+it. Without that breakpoint a ramp could start up to one time step early, and the main run's DIN moved by
+up to 54 ps from the calibration runs. The CPU note gives the runs.
 
 ## Crossed corners
 
@@ -317,10 +328,10 @@ VDDD − VDDA + 0.2 V. The 1 mA range has more margin at every crossing, the lea
 | ss_hot_rc_low | 72 | 96 | 575 | 0.873 V, 0.20 V | 527 kohm | yes |
 | ff_split_rc_high | 83 | 499 | 187 | 0.840 V, 0.56 V | 392 kohm | yes |
 
-Note that the cell bench as it stands stops with an ngspice error, because one line still reads the
-off switch as xcellon.xmsn, a device that went away when the cell was cut into slices. `make crossed`
-runs a copy with that path pointed at the first slice (xcellon.xs1.xmsn). The line only feeds the
-zone-3 estimate of C1, so none of the figures above depends on it.
+These cell runs used a copy of the cell bench whose off-switch path pointed at the first slice
+(xcellon.xs1.xmsn). The bench itself had kept the path of the unsliced cell and stopped with an ngspice
+error. It now reads that slice too, and counts C0 and C1 over all sixteen slices. The path only feeds the
+zone-3 estimate, so none of the figures above depends on it.
 
 | drv_tran | CLK falling to crossing | Rising against falling bit | Crossing, share of VDDD | Worst edge | X down / up | Met |
 |---|---|---|---|---|---|---|
@@ -337,12 +348,12 @@ zone-3 estimate of C1, so none of the figures above depends on it.
 | fs_split | 0.285 ns | 0.08 ps | 0.970 | 104 ps | 40 / 58 mV | yes |
 
 The one miss is not caused by the crossing. The locked ff_split gives the same 52.4 / 61.2 mV today
-(`signoff sim signoff/gyra.toml drv_tran --corner ff_split`), and ss_cold gives 21 / 59.1 mV, so the
-ff_split and ss_cold columns of the driver table above no longer hold for this schematic. That table was
-made before the slice took the X island as drawn (0.695 um² in all, where the earlier schematic gave the
-three devices 1.5 um²). The smaller island puts less capacitance on X, so the same make edge lifts it
-further. The drv_tran deck of that ff_split run, edited by hand to the earlier junction areas on X, gives
-49.5 / 58.6 mV, which matches the table. One driver size alone does not close it at ff_split. With the
+(`signoff sim signoff/gyra.toml drv_tran --corner ff_split`), and ss_cold gives 21 / 59.1 mV. The driver
+table above was remade on this schematic. Its earlier figures were made before the slice took the X
+island as drawn (0.695 um² in all, where the earlier schematic gave the three devices 1.5 um²). The
+smaller island puts less capacitance on X, so the same make edge lifts it further. The drv_tran deck of
+that ff_split run, edited by hand to the earlier junction areas on X, gives 49.5 / 58.6 mV, which matches
+the earlier table. One driver size alone does not close it at ff_split. With the
 output PMOS at 3.4 um in place of 3.8 um X rises by 59.9 mV, but the crossing falls to 0.939 of VDDD and X
 dips by 77.6 mV, and the break pull-down at 1.5 or 1.9 um leaves the rise at 61.3 or 61.1 mV. A larger
 island does close it, at a price in impedance. The cell_ac deck of ff_split_rc_high, edited the same way,
