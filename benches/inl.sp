@@ -25,8 +25,9 @@ cloadn ioutn 0 2p
 
 * the DAC without its drivers
 * At DC every driver holds SP and SN on its rails, so the gates take the rails directly. Without the
-* latches to flip, the sweep needs 27 % fewer iterations, and its levels agree with the whole DAC's to
-* better than 1e-8 LSB (CPU note).
+* latches to flip, the sweep needs 27 % fewer iterations, and its nominal levels agree with the whole
+* DAC's within 0.0004 LSB. The mismatch samples draw other values for the core than before, because
+* ngspice hands out the draws in netlist order and the drivers no longer take theirs first (CPU note).
 .include ../spice/gyra_core.spice
 .subckt gyra_static SP18 SP17 SP16 SP15 SP14 SP13 SP12 SP11 SP10 SP9 SP8 SP7 SP6 SP5 SP4 SP3 SP2 SP1 SP0
 + SN18 SN17 SN16 SN15 SN14 SN13 SN12 SN11 SN10 SN9 SN8 SN7 SN6 SN5 SN4 SN3 SN2 SN1 SN0

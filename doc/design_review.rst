@@ -152,9 +152,11 @@ flow and CPU time, and a transistor-level tone showed a distortion that no budge
      - CI may run on 2 cores and is refused past 120 minutes. The first cut took 287 CPU-minutes,
        about 145 minutes on 2 cores, and the drawn core adds every slice finger to each run.
      - misses a limit (CI)
-     - Device bypass off (it was also the largest error of the levels bench), trtol = 7, a looser
-       charge tolerance and a 500 ps maximum step in the levels bench, KLU in the INL sweep and the AC
-       benches, each compared against the slower setting first.
+     - Device bypass off (it was also the largest error of the levels bench), a looser charge
+       tolerance and a 1 ns maximum step in the levels bench, a digital decoder clock with a
+       breakpoint on every decoder event so that trtol can stay at 7, the DIN buffers left out, the
+       drivers left out of the DC sweep of the INL bench, and KLU in the INL and AC benches, each
+       compared against the slower setting first.
      - The CPU note and the README's CPU table, from a CI run in a clean clone.
    * - R4
      - The plan drew one X island per slice while the cell schematic had one X for 16 fingers, so LVS

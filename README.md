@@ -24,38 +24,42 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` in a clean clone of commit 5dd5108
-(2026-12-20, 8 cores), with gyra_core extracted from its drawing (capacitance only) and the bias and
-drivers as schematics. The tone figures are from `make tone` on the schematic with estimated wire loads
-(commit fe10f82, before the core was drawn). The real-number model is not built yet.
+Every figure below is from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
+ab5b200 (2026-12-20, 2 cores), with gyra_core extracted from its drawing (capacitance only) and the bias
+and drivers as schematics. The tone figures are from `make tone` on the benches of the same commit, with
+the same extracted core. The real-number model is not built yet. The design note gives every row at every
+corner.
 
 | Row (limit) | tt, 4 mA | tt, 1 mA | worst other corner | Source |
 |---|---|---|---|---|
 | function, worst level error against the endpoint line (at most 1 LSB) | 0.044 LSB | 0.095 LSB | 0.094 LSB (ff_split, 1 mA) | extracted |
 | full_scale, the same against the ideal line of the range (at most 1 LSB, own row) | 0.033 LSB | 0.437 LSB | 0.558 LSB (ff_split, 1 mA) | extracted |
-| ramp_steps, worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.040 LSB | 0.086 LSB | 0.088 LSB (ff_split, 1 mA) | extracted |
-| inl, nominal (at most 0.8 LSB) | 0.0004 LSB | 0.0001 LSB | 0.0003 LSB | extracted |
-| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB, stretch 0.5) | 0.090 LSB | 0.168 LSB | | extracted |
-| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 1.03 ns | | 1.29 ns (ss_cold) | extracted |
-| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.7 dB | | −72.3 dB (ff_split) | extracted |
+| ramp_steps, worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.041 LSB | 0.086 LSB | 0.088 LSB (ff_split, 1 mA) | extracted |
+| inl, nominal (at most 0.8 LSB) | 0.0001 LSB | 0.0001 LSB | 0.0004 LSB (ss_hot, 4 mA) | extracted |
+| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB, stretch 0.5) | 0.116 LSB | 0.217 LSB | | extracted |
+| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 1.17 ns | | 1.40 ns (ss_cold) | extracted |
+| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.7 dB | | −72.4 dB (ff_split) | extracted |
 | psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −73.2 dB | | −68.9 dB (ss_hot) | extracted |
 | zout, unary cell at 100 MHz (at least 20 kohm) | 54.3 kohm | | 51.6 kohm (ss_hot) | extracted |
-| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.49 mW | 3.50 mW | | extracted |
-| tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 60.13 dBc | 59.99 dBc | | schematic |
+| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.51 mW | 3.51 mW | | extracted |
+| tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 59.82 dBc | 59.53 dBc | | extracted |
 | sfdr, model_error | not built | not built | | |
 
-The settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.40 mV at
-worst (ff_split), against the plan's 0.1 mV, which is not met and stands on the pending list. The switched impedance,
-15/|Y(240) − Y(0)| at 100 MHz, is 1403 kohm (536 kohm at ff_split) at tt (plan budget 200 kohm). The decoder's DIN crossed mid-supply
-within 45 ps of tdec at every corner (align_err_ps, at most 50). The drawn core's own figures (CS and output
-capacitance, islands, VSSA drop, DRC, LVS and the zout_core row) are in the drawn-core note, and the tone and
-the glitch runs that found its cause in the tone note.
+signoff marks every row "met on the schematic", because the bias and the drivers have no layout. The
+settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.40 mV at
+worst (ff_split), against the plan's 0.1 mV. The move is a spike of less than 0.5 ns, and at every
+sampling instant of the run VBN is within 0.037 mV of its final value at every corner (design note). The
+amplitude stands on the pending list. The switched impedance, 15/|Y(240) − Y(0)| at 100 MHz, is
+1403 kohm at tt and 536 kohm at ff_split (plan budget 200 kohm). The decoder's DIN crossed mid-supply
+within 11 ps of tdec at every corner (align_err_ps, at most 50). The drawn core's own figures (CS and
+output capacitance, islands, VSSA drop, DRC, LVS and the zout_core row) are in the drawn-core note, and
+the tone and the glitch runs that found its cause in the tone note.
 
 ![Code ramp and 16-code pattern at tt, 4 mA](doc/ramp.png)
 
-The plot is the levels bench at tt in the 4 mA range from the sign-off run of commit 0cd4b92 (schematic,
-first cut), drawn by scripts/plots/ramp.gp, which `make ramp` runs. It has not been redrawn on the
-extracted core.
+The plot is the levels bench at tt in the 4 mA range with gyra_core extracted, run with
+`signoff sim signoff/gyra.toml levels --corner tt --at rng=1` on the benches of commit ab5b200 and drawn
+by scripts/plots/ramp.gp, which `make ramp` runs.
 
 The limits come from the specification. The project's own rows full_scale_typical and full_scale hold
 every level to the fixed ideal line of its range, because the locked rows judge levels against the
@@ -69,13 +73,14 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make ramp` | builds everything and runs the whole DAC at tt in the 4 mA range through a code ramp and a 16-code pattern at 200 MS/s, then plots it to doc/ramp.png (about 20 minutes of CPU time) |
+| `make ramp` | builds everything and runs the whole DAC at tt in the 4 mA range through a code ramp and a 16-code pattern at 200 MS/s, then plots it to doc/ramp.png (about 13 minutes of CPU time) |
 | `bash .ci/run` | installs what the build and tests use, then runs `make test` |
 
 `make test` builds the netlists, the d_cosim library, the decoder's gate netlist and the drawn core, runs the tests of
 the project's own measurement scripts, runs `signoff run` on every configuration in signoff/, and prints
-signoff/pending. `make tone` runs the transistor-level tone of the tone note in both ranges at tt (about 40 CPU-minutes a
-range). `make plots` remakes the design-note plot of the cell impedance, and `make layout_png`
+signoff/pending. `make tone` runs the transistor-level tone of the tone note in both ranges at tt (about 58 minutes a
+range on the extracted core). `make crossed` runs the block benches at the crossed corners of the design
+note, outside CI. `make plots` remakes the design-note plot of the cell impedance, and `make layout_png`
 the picture of the drawn core (with a python that has the klayout module, $PYTHON_EXE here).
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and is not part of this
@@ -89,27 +94,29 @@ script. `.ci/run` installs make, Tcl, patch, rsync and numpy from Debian where t
 stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`bash .ci/run` in a clean clone of commit 5dd5108, with an empty HOME and nothing beside the clone, took
-3598 s (60 minutes) of wall time on 8 cores and 267 CPU-minutes (15548 s user, 468 s system), and ended
-SIGNOFF OPEN on both configurations. Two other simulations shared the machine for most of that run, so
-every figure below is on the high side. No run on 2 cores was made. At 267 CPU-minutes it would take about
-134 minutes, against the 100 that a 2-core machine allows, so that budget is not met and stands on the
-pending list. The CPU note (doc/cpu.md) records the bench settings that were compared.
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit ab5b200, with an empty HOME and nothing beside
+the clone, took 1:40:16 (100.3 minutes) of wall time and 197 CPU-minutes (11576 s user, 260 s system),
+and ended SIGNOFF OPEN on both configurations. `make test` alone took 6016 s. For the first 70 minutes
+`make tone` ran beside it on two other cores of the same machine. That is 16 s over the 100 minutes that a
+2-core machine allows, so the budget stands on the pending list. The CPU note (doc/cpu.md) records every
+bench setting that we compared.
 
-| Item (8-core CI run of 5dd5108, wall time per run with about 13 runs sharing 8 cores) | Runs | Per run | Total |
+| Item (2-core CI run of ab5b200, wall time of each run on its own core) | Runs | Per run | Total |
 |---|---|---|---|
-| levels (4 corners × 2 ranges) | 8 | 40.6 min | 325 min |
-| inl (8 nominal, 40 samples) | 48 | 1.33 min | 64 min |
-| settle (4 corners) | 4 | 5.9 min | 24 min |
-| psrr (20 samples × 4 corners) | 80 | 0.34 min | 28 min |
-| power (2 ranges) | 2 | 2.8 min | 6 min |
-| zout (4 in gyra.toml, 4 in gyra_core.toml) and the zout fault (4) | 12 | 0.2 min | 3 min |
-| DRC, LVS and extraction of gyra_core, and its two LVS faults | | | 1.1 min |
-| whole run, CPU time | | | 267 CPU-min |
+| levels (4 corners × 2 ranges) | 8 | 14.2 min | 114 min |
+| inl (8 nominal, 40 samples) | 48 | 38 s | 30 min |
+| psrr (20 samples × 4 corners) | 80 | 18 s | 24 min |
+| settle (4 corners) | 4 | 5.2 min | 21 min |
+| power (2 ranges) | 2 | 2.3 min | 4.5 min |
+| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 14 s | 2 min |
+| the zout fault, DRC, LVS and extraction of gyra_core, its two LVS faults, builds and script tests | | | about 5 min |
+| whole run, CPU time | | | 197 CPU-min |
 
-The wall times per run add up to more than the CPU time, because the runs shared the cores. A levels run
-took 20.5 CPU-minutes at tt in the CPU note's comparison, which puts the eight of them near 165 of the
-267 CPU-minutes.
+The sign-off run of commit 5dd5108 took 267 CPU-minutes. The levels runs came down from about 20.5 to
+14.2 minutes each with the digital decoder clock, a breakpoint on every decoder event and trtol at 7, and
+the INL sweeps took a third less analysis time with the drivers left out of the DC sweep. The settle runs now take a
+20 ps step, which costs about what the digital clock saved there. A PSRR run spends about 8 s reading and
+expanding the kit's models and the netlist.
 
 ## Layout of the project
 

@@ -177,8 +177,13 @@ of time points and iterations are the better guide.
 The INL sweep needed about 27 Newton iterations per code. It now drives the switch gates straight from
 the code, because at DC every driver holds SP and SN on its rails, and leaves the drivers and their input
 buffers out. At tt in the 4 mA range on the extracted core that cut the sweep from 7046 to 5108
-iterations and its analysis from 51.6 s to 34.7 s, nominal and the first mismatch sample alike, and no
-level moved by as much as 1e-8 LSB. A PSRR run spends about 8 s reading and expanding the netlist and 5 s
+iterations and its analysis from 51.6 s to 34.7 s, and no nominal level moved by more than 0.0004 LSB.
+The first mismatch sample took 4645 iterations against 7035, but its levels are not the same: ngspice
+hands out the mismatch draws in netlist order, and without the drivers' devices ahead of them the core's
+devices draw other values from the same seed. Its INL reads 0.056 LSB against 0.084 LSB, and the worst of
+the 20 samples in the CI run below is 0.116 and 0.217 LSB (4 and 1 mA) against 0.090 and 0.168 LSB in the
+sign-off run of commit 5dd5108. These are new draws of the same statistics, not a numerical error, and
+every one of them stays far inside the 0.8 LSB limit and the 0.5 LSB stretch. A PSRR run spends about 8 s reading and expanding the netlist and 5 s
 in its two operating points and AC sweeps.
 
 ## Decoder alignment check

@@ -1,9 +1,10 @@
 # GYRA design note
 
 GYRA steers 255 equal unit currents, grouped into 15 unary cells of 16 units and binary cells of 8, 4, 2
-and 1, between two outputs that return through 50 ohm to VDDA. Every number here comes from a schematic
-simulation and names the bench and corner that gave it. The note on the drawn core gives the layout and
-its extracted figures, and the README the sign-off run on the extracted core. Block benches run through
+and 1, between two outputs that return through 50 ohm to VDDA. Every number here names the bench and
+corner that gave it. The block figures come from schematic runs, and the whole-DAC table and the tone
+from runs with gyra_core extracted from its drawing, as each says. The note on the drawn core gives the
+layout and its extracted figures. Block benches run through
 `signoff sim signoff/gyra.toml BENCH --corner CORNER`, and those that read device parameters need
 `--schematic`.
 
@@ -43,15 +44,15 @@ capacitance C0 is large (293 fF per unary cell, 16 unit drains plus the cascode 
 wiring), so the cell's impedance has no zone-3 plateau below 1 GHz and is capacitive at 95 MHz. The
 switched impedance is then A_sw/(ω(C1 + C0/A_casc)), and we size for at least 200 kohm at 100 MHz.
 
-| Quantity (tt, 4 mA, cell_ac bench) | Value |
+| Quantity (tt, 4 mA, cell_ac bench on the schematic of this tree) | Value |
 |---|---|
 | V_GS − V_T of source, cascode and switch | 0.269 V, 0.133 V, 0.051 V (the model's effective switch overdrive is 0.073 V) |
 | Eq. 24 bound, 4 (V_gst,casc/V_gst,sw)² L_min | 4.05 um (2.06 um with the effective overdrive) |
 | Cascode overlap against switch gate capacitance (the meaning of eq. 23) | 5.9 fF against 12.4 fF |
-| C0 on CS, C1 on X | 293 fF, 56 fF |
+| C0 on CS, C1 on X (sixteen slices) | 293 fF, 42 fF |
 | A_sw, A_casc | 16.4, 56.7 |
-| Predicted switched impedance at 100 MHz | 425 kohm |
-| Simulated switched impedance at 100 MHz | 424 kohm |
+| Predicted switched impedance at 100 MHz | 550 kohm |
+| Simulated switched impedance at 100 MHz | 548 kohm |
 
 The switch runs in moderate inversion, so the square-law bound of eq. 24 is loose. What eq. 23 really
 asks is that the cascode's gate-drain overlap stays small against the switch's gate capacitance, and at
@@ -63,14 +64,14 @@ headroom (doc/failures/cell-switch-headroom.md).
 The switch source X is one uncontacted diffusion island per LSB slice, shared by the cascode drain and
 both switch sources, so the schematic gives each of these junctions a third of the drawn island's area and
 edge, as the extraction does. Note
-that X is the most sensitive node of the cell: 100 fF of wiring on X in place of 2 fF drops the switched
-impedance from 424 to 164 kohm, so the layout must keep metal off it.
+that X is the most sensitive node of the cell: on the unsliced schematic, 100 fF of wiring on X in place
+of 2 fF dropped the switched impedance from 424 to 164 kohm, so the layout must keep metal off it.
 
 ![Unary cell impedance into IOUTP](cell_zones.png)
 
 The plot (cell_ac bench, tt, 4 mA, schematic, `make plots`) shows the zones. The cell is resistive at
-about 27 Mohm up to about 300 kHz, where C0 takes over (zone 2), and falls at 20 dB per decade from there:
-4.1 Mohm at 10 MHz, 424 kohm at 100 MHz and 43 kohm at 1 GHz for the switched impedance.
+about 27 Mohm up to about 1 MHz (3 dB down at 2 MHz), where C0 takes over (zone 2), and falls at 20 dB per
+decade from there: 5.2 Mohm at 10 MHz, 548 kohm at 100 MHz and 55 kohm at 1 GHz for the switched impedance.
 
 ## Operating points
 
@@ -182,41 +183,34 @@ bench's old stand-in load), the note doc/failures/drv-corner-edges.md gives the 
 
 ## Whole DAC
 
-The sign-off run of commit 0cd4b92 (`signoff run signoff/gyra.toml` in a clean clone) gives these
-figures on the schematic. The corner columns show the worst of both ranges, and of the 20 fixed-seed
-samples where the row has them.
+These figures come from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
+ab5b200, with gyra_core extracted from its drawing (capacitance only) and the bias and drivers as
+schematics. signoff reports every row as met on the schematic, because two of the listed cells have no
+layout. Where a cell shows two figures they are the 4 mA and the 1 mA range, and the rows with samples
+give the worst of the 20 fixed-seed samples.
 
-| Figure | tt | ss_cold | ss_hot | ff_split |
+| Figure (limit) | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
-| Level error against the endpoint line, 4 mA / 1 mA | 0.152 / 0.170 LSB | 0.126 / 0.131 LSB | 0.713 / 0.910 LSB | 0.460 / 0.784 LSB |
-| Level error against the ideal line, 4 mA / 1 mA | 0.147 / 0.234 LSB | 0.988 / 0.444 LSB | 1.219 / 1.030 LSB | 0.836 / 0.525 LSB |
-| Nominal INL, 4 mA / 1 mA | 0.0002 / 0.0004 LSB | 0.0001 / 0.0003 LSB | 0.0007 / 0.0004 LSB | 0.0002 / 0.0008 LSB |
-| Settling to 0.5 LSB | 0.98 ns | 1.21 ns | 1.16 ns | 0.85 ns |
-| VBN peak move in a full-scale step | 0.33 mV | 0.34 mV | 0.38 mV | 0.24 mV |
-| zout, switched impedance | 49.5, 402 kohm | 47.5, 409 kohm | 46.8, 376 kohm | 48.9, 302 kohm |
+| Level error against the endpoint line (at most 1 LSB) | 0.044 / 0.095 LSB | 0.047 / 0.093 LSB | 0.036 / 0.080 LSB | 0.039 / 0.094 LSB |
+| Level error against the ideal line (at most 1 LSB, own row) | 0.033 / 0.437 LSB | 0.462 / 0.158 LSB | 0.348 / 0.117 LSB | 0.214 / 0.558 LSB |
+| Worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.041 / 0.086 LSB | 0.039 / 0.082 LSB | 0.034 / 0.072 LSB | 0.045 / 0.088 LSB |
+| DIN from tdec in the levels run (at most 50 ps) | 2.4 ps | 10.8 ps | 10.3 ps | 1.5 ps |
+| Nominal INL (at most 0.8 LSB) | 0.0001 / 0.0001 LSB | 0.0001 / 0.0001 LSB | 0.0004 / 0.0003 LSB | 0.0003 / 0.0002 LSB |
+| INL, worst of 20 samples (at most 0.8 LSB, stretch 0.5) | 0.116 / 0.217 LSB | | | |
+| Settling to 0.5 LSB, 4 mA (at most 4 ns) | 1.17 ns | 1.40 ns | 1.34 ns | 1.06 ns |
+| VBN peak move in a full-scale step, 4 mA | 0.30 mV | 0.24 mV | 0.26 mV | 0.40 mV |
+| VBN at the sampling instants, from its final value, 4 mA | 0.037 mV | 0.034 mV | 0.036 mV | 0.037 mV |
+| Supply gain from VDDA, DC to 100 MHz (at most −40 dB) | −72.7 dB | −73.2 dB | −72.7 dB | −72.4 dB |
+| Supply gain from VDDD, DC to 100 MHz (at most −40 dB) | −73.2 dB | −71.0 dB | −68.9 dB | −73.0 dB |
+| zout of a unary cell at 100 MHz (at least 20 kohm) | 54.3 kohm | 52.3 kohm | 51.6 kohm | 52.5 kohm |
+| Switched impedance 15/\|Y(240) − Y(0)\| at 100 MHz | 1403 kohm | 1560 kohm | 1251 kohm | 536 kohm |
+| Power, both supplies and IREF (at most 20 and 9 mW) | 9.51 / 3.51 mW | | | |
 
-The worst INL of the 20 mismatch samples at tt is 0.12 LSB in the 4 mA range and 0.22 LSB in the
-1 mA range, and the worst supply gain over all samples and corners is −74.0 dB from VDDA and −60.4 dB
-from VDDD. Power at tt is 9.20 mW in the 4 mA range and 3.24 mW in the 1 mA range.
-
-The level and VBN figures of that run are not to be trusted. Its transient benches ran with device
-bypass, which kept the 255 unit sources at stale currents while VBN moved by less than about 0.8 mV, so
-the levels wandered by up to 0.9 LSB at ss_hot and VBN seemed to move by 0.24 to 0.38 mV
-(doc/failures/bench-device-bypass.md). The benches now run without bypass. Since that run the bias, the
-driver and the benches have changed, and these whole-DAC runs were made on the schematic:
-
-| Figure | tt | ss_cold | ss_hot | ff_split |
-|---|---|---|---|---|
-| Level error against the endpoint line, 4 mA / 1 mA (levels) | not run | not run | 0.0030 / 0.0008 LSB | not run |
-| Level error against the ideal line, 4 mA / 1 mA (levels) | not run | not run | 0.333 / 0.080 LSB | not run |
-| Worst ramp step against the mean step, 4 mA / 1 mA (levels) | not run | not run | 0.0002 / 0.0001 LSB | not run |
-| Settling to 0.5 LSB, 4 mA (settle) | 0.944 ns | 1.18 ns | 1.16 ns | 0.776 ns |
-| VBN peak move in a full-scale step, 4 mA (settle) | 0.040 mV | 0.066 mV | 0.075 mV | 0.046 mV |
-
-At ss_hot the 4 mA range's ideal-line error is the gain error alone, −0.26 % of full scale, of which the
-bias gives −0.20 % (bias_dc bench). The other −0.06 % lies between IREP and the cells' currents and
-was not traced further. Each levels run took about 38 CPU-minutes on a busy machine,
-against 9 in the plan's CPU table, so the CI budget no longer closes with the levels bench as it is.
+The ideal-line error is the gain error of each range. Its largest value, 0.56 LSB at ff_split in the
+1 mA range, is 0.44 % of full scale, of which the bias gives 0.29 % (bias_dc bench, Bias section). The
+settling times are 0.1 to 0.14 ns longer than in earlier runs because the settle bench now
+steps finely enough to resolve the tail (doc/failures/bench-settle-step.md). The INL samples are new draws
+of the same seed since the INL bench left out the drivers (CPU note).
 
 ### VBN during a step
 
@@ -228,9 +222,18 @@ CS, 1.65 mV. The 255 unit sources couple CS into VBN through their gate-drain ca
 1.6 pF in all), which predicts 0.061 mV against the 0.074 mV seen in a settle run with every CS node
 saved. REP (0.29 mV) and VBC (0.36 mV) add little, because only the 16 replica units and the replica's
 cascode tie them to VBN. The settle bench gave at most 0.075 mV on that schematic, with the core's estimated wire loads.
-On the extracted core the sign-off run of commit 5dd5108 gives 0.25 to 0.40 mV (0.30 mV at tt, 0.40 mV at
-ff_split), so the budget is not met there. The difference between the two has not been traced yet, and
-the budget stands on the pending list rather than as a row.
+On the extracted core the settle bench gives 0.24 to 0.40 mV (CI run of commit ab5b200, table above), so
+the amplitude budget is not met there, but the shape of the kick is different. In the settle run at tt in
+the 4 mA range (`signoff sim signoff/gyra.toml settle --corner tt`, benches of commit ab5b200) VBN swings
++0.25 mV and then −0.14 mV within 300 ps of the switching, while the outputs cross, and is back to within
+0.04 mV of its new level 0.6 ns after CLK falling. That level then drifts by 0.02 mV over 25 ns with the
+replica's time constant. At the sampling instant, 4.5 ns after CLK falling, VBN is within 0.038 mV of its
+final value after every one of the four full-scale steps of the run, inside the 0.1 mV budget, and the
+CI run gives at most 0.037 mV at every corner. The fast
+part is therefore a coupling through the drawn wiring, not a change of the units' bias that the samples
+would see. The extraction gives VBN 16 to 19 fF of wiring capacitance to each unary CS net and 3 to 8 fF
+to each binary one, beside the 6.4 fF of gate-drain capacitance of every unit. Which switching node
+drives the spike has not been traced further, and the amplitude stands on the pending list.
 
 ## Dynamic linearity
 
@@ -253,9 +256,9 @@ asynchronous active-low reset. Yosys maps it to 48 sky130_fd_sc_hd cells, and sc
 turns that netlist into a SPICE subcircuit with supplies for the power bench.
 
 The levels and settle benches run the decoder as a d_cosim model with its outputs delayed by tdec, then
-through 100 ps bridges and one kit buffer each, as the decoder's flops would drive the drivers. The
-decoder's clock is a digital copy of the CLK pin's, advanced by the bridge and buffer delays, which two
-short runs at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main
+through bridges with 100 ps edges straight to the drivers' DIN inputs. The decoder's clock is a digital
+copy of the CLK pin's, advanced by the bridge delay and the pin clock's own buffer, which two short runs
+at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main
 run measures that delay again and stops with an error when a rising or falling DIN is more than 50 ps
 off, so the latch's hold margin is tested at the tdec of every corner.
 

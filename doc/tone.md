@@ -35,6 +35,15 @@ A run takes about 38 CPU-minutes per range.
 | 1 mA range, redrawn cells | 59.99 dBc | 60.08 dBc | 35.2 MHz, the quantization spur |
 | 4 mA range, redrawn cells | 60.13 dBc | 60.08 dBc | 35.2 MHz, the quantization spur |
 
+On the drawn core the tone holds. `make tone` on the benches of commit ab5b200, with gyra_core extracted
+from its drawing and the bias and drivers as schematics, gives these figures. That deck also has the
+digital decoder clock and the event breakpoints of the CPU note, and no kit buffers on DIN.
+
+| Tone at tt, extracted core | sfdr_db | Ideal limit | Largest spur |
+|---|---|---|---|
+| 1 mA range | 59.53 dBc | 60.08 dBc | 71.1 MHz |
+| 4 mA range | 59.82 dBc | 60.08 dBc | 35.2 MHz, the quantization spur |
+
 On the first-cut cells, six more spurs lie within 2.7 dB of the largest, the third harmonic's alias
 among them at −49.1 dBc. Earlier tones on other records had put the first cut between 39 and 45 dBc in
 this range. The redrawn cells were run from commit fe10f82 with the tone bench added. Their spurs at the
