@@ -23,30 +23,20 @@ set wr_singlescale
 set wr_vecnames
 save v(vddd) v(tdecv) v(clk) v(ioutp) v(ioutn) v(b0) v(t14)
 
-* alignment runs
-* The second run corrects what is left after the first, because the decoder's bridges do not move
-* exactly with its clock.
+* alignment run
+* With the decoder's clock digital and a time point on every event, one run puts DIN on tdec: a
+* second one corrected it by 0 ps in every levels run of the last sign-off run.
 tran 100p 20n
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_fall when v(t14)={vddd/2} fall=1
 let advance = (din_rise - clk_rise2 + din_fall - clk_rise3)/2 - v(tdecv)[0]*1e-9
-set first_advance = $&advance
-alterparam tadv = $&advance
-reset
-tran 100p 20n
-meas tran clk_rise2 when v(clk)={vddd/2} rise=2
-meas tran din_rise when v(b0)={vddd/2} rise=1
-meas tran clk_rise3 when v(clk)={vddd/2} rise=3
-meas tran din_fall when v(t14)={vddd/2} fall=1
-let advance = $first_advance + (din_rise - clk_rise2 + din_fall - clk_rise3)/2 - v(tdecv)[0]*1e-9
 alterparam tadv = $&advance
 reset
 
 * main run
-* A rising and a falling DIN differ by about 30 ps through the kit buffer, so each may sit up to
-* 50 ps from tdec; a decoder path that is wrong by a bridge or a buffer delay is further off.
+* Each DIN may sit up to 50 ps from tdec; a decoder path that is wrong by a bridge delay is further off.
 tran 100p 1383n 0 1n
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1

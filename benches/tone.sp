@@ -18,22 +18,13 @@ set wr_singlescale
 set wr_vecnames
 save v(vddd) v(tdecv) v(clk) v(ioutp) v(ioutn) v(b0) v(t14)
 
-* alignment runs, as in the levels bench
+* alignment run, as in the levels bench
 tran 100p 20n
 meas tran clk_rise2 when v(clk)={vddd/2} rise=2
 meas tran din_rise when v(b0)={vddd/2} rise=1
 meas tran clk_rise3 when v(clk)={vddd/2} rise=3
 meas tran din_fall when v(t14)={vddd/2} fall=1
 let advance = (din_rise - clk_rise2 + din_fall - clk_rise3)/2 - v(tdecv)[0]*1e-9
-set first_advance = $&advance
-alterparam tadv = $&advance
-reset
-tran 100p 20n
-meas tran clk_rise2 when v(clk)={vddd/2} rise=2
-meas tran din_rise when v(b0)={vddd/2} rise=1
-meas tran clk_rise3 when v(clk)={vddd/2} rise=3
-meas tran din_fall when v(t14)={vddd/2} fall=1
-let advance = $first_advance + (din_rise - clk_rise2 + din_fall - clk_rise3)/2 - v(tdecv)[0]*1e-9
 alterparam tadv = $&advance
 reset
 
