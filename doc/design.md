@@ -44,7 +44,7 @@ capacitance C0 is large (293 fF per unary cell, 16 unit drains plus the cascode 
 wiring), so the cell's impedance has no zone-3 plateau below 1 GHz and is capacitive at 95 MHz. The
 switched impedance is then A_sw/(ω(C1 + C0/A_casc)), and we size for at least 200 kohm at 100 MHz.
 
-| Quantity (tt, 4 mA, cell_ac bench on the schematic of this tree) | Value |
+| Quantity (tt, 4 mA, cell_ac bench on the schematic of commit ab5b200) | Value |
 |---|---|
 | V_GS − V_T of source, cascode and switch | 0.269 V, 0.133 V, 0.051 V (the model's effective switch overdrive is 0.073 V) |
 | Eq. 24 bound, 4 (V_gst,casc/V_gst,sw)² L_min | 4.05 um (2.06 um with the effective overdrive) |
@@ -81,7 +81,7 @@ the cell carries 2.4 % less than IREP in this bench (244.9 uA at tt), while the 
 cascode (see Bias). Margins are V_DS − V_DSAT in mV, and the figure in brackets has the 60 mV excursion of X
 subtracted.
 
-| Corner (cell_ac, schematic) | V(X) | V(CS) | VBC | Source | Cascode | Switch | Switch V_T |
+| Corner (cell_ac, schematic of commit ab5b200) | V(X) | V(CS) | VBC | Source | Cascode | Switch | Switch V_T |
 |---|---|---|---|---|---|---|---|
 | tt, 4 mA | 0.860 | 0.346 | 1.230 | 109 | 373 (313) | 644 (584) | 0.887 |
 | ss_cold, 4 mA | 0.633 | 0.341 | 1.270 | 130 | 161 (101) | 693 (633) | 0.924 |
@@ -162,7 +162,7 @@ that rise over to SN. A faster make edge lifts X further, so this PMOS is no lar
 needs. The drv_tran bench loads each driver with the real unary cell (16 gyra_slice leaves on 16 unit
 sources, 10 fF of wire on each gate line) with an ideal bias at the 4 mA currents.
 
-| drv_tran bench, schematic (`signoff sim signoff/gyra.toml drv_tran --corner CORNER`, this tree) | tt | ss_cold | ss_hot | ff_split |
+| drv_tran bench, schematic (`signoff sim signoff/gyra.toml drv_tran --corner CORNER`, commit ab5b200) | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
 | CLK falling to SP/SN crossing | 0.348 ns | 0.545 ns | 0.493 ns | 0.261 ns |
 | Rising against falling bit | 0.10 ps | 0.18 ps | 0.15 ps | 0.07 ps |
@@ -257,8 +257,8 @@ turns that netlist into a SPICE subcircuit with supplies for the power bench.
 
 The levels and settle benches run the decoder as a d_cosim model with its outputs delayed by tdec, then
 through bridges with 100 ps edges straight to the drivers' DIN inputs. The decoder's clock is a digital
-copy of the CLK pin's, advanced by the bridge delay and the pin clock's own buffer, which two short runs
-at the start of each deck measure, so DIN crosses mid-supply tdec after the CLK pin. The main
+copy of the CLK pin's, advanced by the bridge delay and the pin clock's own buffer, which a short run
+at the start of each deck measures, so DIN crosses mid-supply tdec after the CLK pin. The main
 run measures that delay again and stops with an error when a rising or falling DIN is more than 50 ps
 off, so the latch's hold margin is tested at the tdec of every corner.
 

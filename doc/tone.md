@@ -27,7 +27,7 @@ coherent. sfdr_db is the fundamental against the largest other bin from DC to fs
 same analysis of the same codes through an ideal zero-order hold. Both therefore carry the hold's sinc,
 which puts the fundamental 3.6 dB below a spur near DC. The ideal limit of this record is 60.08 dBc, set
 by a quantization spur at 35.2 MHz. Note that DC counts as a spur, so a differential offset would show.
-A run takes about 38 CPU-minutes per range.
+A run took about 38 CPU-minutes per range on the schematic and 58 minutes on the extracted core.
 
 | Tone at tt (schematic) | sfdr_db | Ideal limit | Largest spur |
 |---|---|---|---|
