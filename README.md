@@ -25,7 +25,7 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 ## Results
 
 Every figure below is from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
-ab5b200 (2026-12-20, 2 cores), with gyra_core extracted from its drawing (capacitance only) and the bias
+f72069d (2026-12-20, 2 cores; every one of its 286 values equals that of the run of ab5b200), with gyra_core extracted from its drawing (capacitance only) and the bias
 and drivers as schematics. The tone figures are from `make tone` on the benches of the same commit, with
 the same extracted core. The real-number model is not built yet. The design note gives every row at every
 corner.
@@ -94,29 +94,30 @@ script. `.ci/run` installs make, Tcl, patch, rsync and numpy from Debian where t
 stops with a message if one of the EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit ab5b200, with an empty HOME and nothing beside
-the clone, took 1:40:16 (100.3 minutes) of wall time and 197 CPU-minutes (11576 s user, 260 s system),
-and ended SIGNOFF OPEN on both configurations. `make test` alone took 6016 s. For the first 70 minutes
-`make tone` ran beside it on two other cores of the same machine. That is 16 s over the 100 minutes that a
-2-core machine allows, so the budget stands on the pending list. The CPU note (doc/cpu.md) records every
-bench setting that we compared.
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit f72069d (`git clone . /tmp/x`), with an empty HOME
+and nothing beside the clone, took 1:20:27 (80.5 minutes) of wall time and 159 CPU-minutes (9334 s user,
+198 s system), and ended SIGNOFF OPEN on both configurations with exit 0. `make test` alone took 4826 s.
+A check of the settle deck ran on two other cores for its first five minutes. The run of commit ab5b200
+before it took 100.3 minutes, with `make tone`
+on two other cores for its first 70 minutes and a second alignment run in every levels and settle deck.
+The CPU note (doc/cpu.md) records every bench setting that we compared.
 
-| Item (2-core CI run of ab5b200, wall time of each run on its own core) | Runs | Per run | Total |
+| Item (2-core CI run of f72069d, wall time of each run on its own core) | Runs | Per run | Total |
 |---|---|---|---|
-| levels (4 corners × 2 ranges) | 8 | 14.2 min | 114 min |
-| inl (8 nominal, 40 samples) | 48 | 38 s | 30 min |
-| psrr (20 samples × 4 corners) | 80 | 18 s | 24 min |
-| settle (4 corners) | 4 | 5.2 min | 21 min |
-| power (2 ranges) | 2 | 2.3 min | 4.5 min |
-| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 14 s | 2 min |
-| the zout fault, DRC, LVS and extraction of gyra_core, its two LVS faults, builds and script tests | | | about 5 min |
-| whole run, CPU time | | | 197 CPU-min |
+| levels (4 corners × 2 ranges) | 8 | 11.3 min | 90 min |
+| inl (8 nominal, 40 samples) | 48 | 33 s | 26 min |
+| psrr (20 samples × 4 corners) | 80 | 12 s | 16 min |
+| settle (4 corners) | 4 | 4.7 min | 19 min |
+| power (2 ranges) | 2 | 1.9 min | 3.8 min |
+| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 11 s | 1.4 min |
+| the zout fault, DRC, LVS and extraction of gyra_core, its two LVS faults, builds and script tests | | | about 3 min |
+| whole run, CPU time | | | 159 CPU-min |
 
 The sign-off run of commit 5dd5108 took 267 CPU-minutes. The levels runs came down from about 20.5 to
-14.2 minutes each with the digital decoder clock, a breakpoint on every decoder event and trtol at 7, and
-the INL sweeps took a third less analysis time with the drivers left out of the DC sweep. The settle runs now take a
-20 ps step, which costs about what the digital clock saved there. A PSRR run spends about 8 s reading and
-expanding the kit's models and the netlist.
+11.3 minutes each with the digital decoder clock, a breakpoint on every decoder event, trtol at 7 and a
+single alignment run, and the INL sweeps took a third less analysis time with the drivers left out of
+the DC sweep. The settle runs now take a 20 ps step, which costs about what the digital clock saved
+there. A PSRR run spends about 8 s reading and expanding the kit's models and the netlist.
 
 ## Layout of the project
 

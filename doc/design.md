@@ -184,7 +184,7 @@ bench's old stand-in load), the note doc/failures/drv-corner-edges.md gives the 
 ## Whole DAC
 
 These figures come from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
-ab5b200, with gyra_core extracted from its drawing (capacitance only) and the bias and drivers as
+f72069d (the same values as the run of ab5b200), with gyra_core extracted from its drawing (capacitance only) and the bias and drivers as
 schematics. signoff reports every row as met on the schematic, because two of the listed cells have no
 layout. Where a cell shows two figures they are the 4 mA and the 1 mA range, and the rows with samples
 give the worst of the 20 fixed-seed samples.
@@ -194,7 +194,7 @@ give the worst of the 20 fixed-seed samples.
 | Level error against the endpoint line (at most 1 LSB) | 0.044 / 0.095 LSB | 0.047 / 0.093 LSB | 0.036 / 0.080 LSB | 0.039 / 0.094 LSB |
 | Level error against the ideal line (at most 1 LSB, own row) | 0.033 / 0.437 LSB | 0.462 / 0.158 LSB | 0.348 / 0.117 LSB | 0.214 / 0.558 LSB |
 | Worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.041 / 0.086 LSB | 0.039 / 0.082 LSB | 0.034 / 0.072 LSB | 0.045 / 0.088 LSB |
-| DIN from tdec in the levels run (at most 50 ps) | 2.4 ps | 10.8 ps | 10.3 ps | 1.5 ps |
+| DIN from tdec in the levels run (at most 50 ps) | 2.4 ps | 10.8 ps | 10.3 ps | 3.5 ps |
 | Nominal INL (at most 0.8 LSB) | 0.0001 / 0.0001 LSB | 0.0001 / 0.0001 LSB | 0.0004 / 0.0003 LSB | 0.0003 / 0.0002 LSB |
 | INL, worst of 20 samples (at most 0.8 LSB, stretch 0.5) | 0.116 / 0.217 LSB | | | |
 | Settling to 0.5 LSB, 4 mA (at most 4 ns) | 1.17 ns | 1.40 ns | 1.34 ns | 1.06 ns |
