@@ -12,20 +12,22 @@ GATES     := $(BUILD)/synth/gyra_dec.spice
 RTL       := rtl/gyra_dec.sv
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT    := $(BUILD)/layout/gyra_core.gds
+MODEL     := $(BUILD)/model/gyra_model_tb
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean crossed
+.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean crossed model model_tone model_rows model_fault
 .DELETE_ON_ERROR:
 
-all: netlists cosim gates patterns layout
+all: netlists cosim gates patterns layout model
 
 netlists: $(NETLISTS)
 cosim: $(COSIM)
 gates: $(GATES)
 patterns: $(BUILD)/patterns/levels.vec
 layout: $(LAYOUT)
+model: $(MODEL)
 
 # xschem leaves
 # xschem wants a ~/.xschem folder, so it runs with a HOME of its own inside the build.
@@ -55,6 +57,13 @@ $(LAYOUT): layout/gyra_core.tcl scripts/array_map.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gyra_core.tcl < /dev/null > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
 	@grep -q "gyra_core written" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
 
+# real-number model with the decoder and its testbench, compiled once
+# gyra_dec.sv has no timescale of its own, so Verilator is given the model's.
+$(MODEL): model/gyra_model_tb.sv model/gyra_model.sv $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal --timescale 1ns/1ps --top-module gyra_model_tb \
+	    --Mdir $(@D) -o $(@F) $^ > $(@D)/verilator.log 2>&1 || { tail -20 $(@D)/verilator.log; exit 1; }
+
 # bench code patterns
 $(BUILD)/patterns/levels.vec: scripts/patterns.tcl
 	tclsh scripts/patterns.tcl $(@D)
@@ -63,7 +72,10 @@ test: all check-scripts signoff
 
 check-scripts:
 	tclsh tests/run_tests.tcl
+	tclsh tests/test_logic.tcl
 	python3 tests/test_sfdr.py
+	python3 tests/test_model.py
+	tclsh tests/test_model_bench.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -92,11 +104,45 @@ tone: all
 	    python3 scripts/sfdr.py $(BUILD)/tone/spec/tone/tt_rng_$$range.0/tone.dat $(BUILD)/patterns/tone.codes || exit 1; \
 	done
 
-# design-note plots
+# model against the transistor-level tone of `make tone`, at tt without mismatch in both ranges
+# The model bench writes the parameters; MODEL_TONE_PARAMS may name a folder of tt_rng_0.0 and tt_rng_1.0
+# runs (model.par and levels.dat) in its place. The target never runs `make tone` itself.
+MODEL_CONFIG      := benches/model/gyra_model.toml
+TONE_RUNS         ?= $(BUILD)/tone/spec/tone
+MODEL_TONE_PARAMS ?=
+model_tone: model patterns
+	@for range in 0 1; do \
+	    test -f $(TONE_RUNS)/tt_rng_$$range.0/tone.dat || { echo "no transistor tone $(TONE_RUNS)/tt_rng_$$range.0/tone.dat (make tone)"; exit 1; }; \
+	done
+	rm -rf $(BUILD)/model_tone && mkdir -p $(BUILD)/model_tone
+	$(if $(MODEL_TONE_PARAMS),,signoff sim $(MODEL_CONFIG) model --corner tt --at rng=0,1 --samples 0 --out $(BUILD)/model_tone)
+	@status=0; for range in 0 1; do \
+	    params=$(or $(MODEL_TONE_PARAMS),$(BUILD)/model_tone/spec/model)/tt_rng_$$range.0; \
+	    echo "== model against transistors, tone at tt, rng $$range"; \
+	    tclsh scripts/model_run.tcl $$params/model.par $$params/levels.dat $(BUILD)/model_tone/rng_$$range \
+	        > $(BUILD)/model_tone/rng_$$range.log || { cat $(BUILD)/model_tone/rng_$$range.log; status=1; continue; }; \
+	    python3 scripts/model_figures.py $(BUILD)/model_tone/rng_$$range --compare $(TONE_RUNS)/tt_rng_$$range.0/tone.dat || status=1; \
+	done; exit $$status
+
+# model rows at every corner, sample and range, and the model's planted fault, outside CI
+# A model run takes 70 to 100 CPU-s, so the 32 runs of the rows do not fit the 2-core CI budget.
+JOBS ?= 4
+model_rows: all
+	rm -rf $(BUILD)/model_rows
+	signoff sim $(MODEL_CONFIG) model --corner tt,ss_cold,ss_hot,ff_split --at rng=0,1 -j $(JOBS) --out $(BUILD)/model_rows
+
+model_fault: all
+	signoff run $(MODEL_CONFIG) --only faults
+
+# design-note and datasheet plots
 plots: all gnuplot
 	rm -rf $(BUILD)/plots
 	signoff sim signoff/gyra.toml cell_ac --corner tt --schematic --out $(BUILD)/plots
 	gnuplot -e "run='$(BUILD)/plots/spec/cell_ac/tt'; out='doc/cell_zones.png'" scripts/plots/cell_zones.gp
+	signoff sim $(MODEL_CONFIG) model --corner tt --at rng=1 --samples 0 --out $(BUILD)/plots/model
+	python3 scripts/plots/spectrum.py $(BUILD)/plots/model/spec/model/tt_rng_1.0/model $(BUILD)/plots/spectrum.dat
+	gnuplot -e "data='$(BUILD)/plots/spectrum.dat'; out='doc/model_tone.png'; label='model at tt, 4 mA, 1024 samples, 95.1 MHz'" \
+	    scripts/plots/spectrum.gp
 
 clean:
 	rm -rf $(BUILD)
