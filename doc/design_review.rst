@@ -26,7 +26,7 @@ First review
      - Switched impedance of at least 200 kohm at 100 MHz per unary cell, nominal INL of at most
        0.1 LSB, skew of at most 2 ps, and the zero-order-hold droop counted in the budget.
      - The zout bench prints the switched impedance (zout_switched_kohm) beside its row.
-       The sfdr rows come with the real-number model, which is not built yet.
+       The sfdr rows run the real-number model outside CI (`make model_rows`), 50.90 dBc at worst.
    * - F2
      - With about 0.15 pF of source drain capacitance per unary cell there is no zone-3 plateau
        below about 1.3 GHz, and eq. 16 and eq. 24 of the 130-nm DAC paper ask for opposite
@@ -57,15 +57,16 @@ First review
      - misses a limit
      - tdec at ss is 1.5 ns and the flow window is 0.2 to 1.5 ns. The latch opens 2.5 ns after the
        rising edge, so setup keeps about 1 ns.
-     - The function and settle rows run at ss with tdec = 1.5 ns now. The slack rows come with the
-       decoder's flow, which is not built yet.
+     - The function and settle rows run at ss with tdec = 1.5 ns. The flow holds the outputs between
+       1.12 and 1.36 ns at the slow corner with the 5 % derate (slack_slow 0.120 ns, CI run of 32ebfc9).
    * - F6
      - A row without samples loads the plain model sections, so the model would see equal unit
        currents, and separate block and transistor runs would not share a draw.
      - breaks the specification
      - The model bench takes cell currents, switched impedance and the 32-code sweep from one
        ngspice session on the whole netlist, with 4 fixed-seed samples at every corner.
-     - sfdr and model_error rows, which come with the model (not built yet).
+     - sfdr and model_error rows in `make model_rows`, outside CI because of the bench's CPU time
+       (model note). Every sample printed its own figures.
    * - F7
      - VBN carries about 30 pF and recovers with a time constant of 18 to 36 ns, so kick-back
        cannot settle within 1 ns.
@@ -73,13 +74,14 @@ First review
      - The kick is an amplitude budget: VBN at most 0.1 mV per full-scale step with no added
        decoupling, VBC at most 1 mV. A range toggle shows full scale settling within 1 us.
      - The settle bench prints vbn_peak_mv. The bias_dc bench runs the range toggle
-       (rng_settle_ns). The datasheet, which comes later, will carry both.
+       (rng_settle_ns). The datasheet gives the settle row. The VBN figures are in the design note.
    * - F8
      - The power deck ignored {rng}, the model bench would print 4 mA figures at rng = 0, and a deck
        writing {tdec} would get seconds.
      - blocks two rows
      - Every deck uses {rng}, {vddd} and {tdec*1e-9}.
-     - power_4ma and power_1ma rows. The model bench's use of SIGNOFF_RNG comes with the model.
+     - power_4ma and power_1ma rows. The model bench passes SIGNOFF_RNG to its deck and to the
+       model, and the two ranges print different figures.
    * - F9
      - The d_cosim decoder draws no current, so the power rows left the decoder out.
      - row not measured as named
@@ -89,7 +91,7 @@ First review
      - Bare devices in the array's SPICE made it a leaf, and leaves must be xschem schematics.
      - breaks the specification
      - The xschem leaf gyra_unit, instantiated once per unit by spice/gyra_array.spice.
-     - The file layout now. LVS of the drawn core comes with the layout (not built yet).
+     - The file layout, and LVS of the drawn core in signoff/gyra_core.toml.
    * - F11
      - About 285 CPU-minutes per CI pass against 240.
      - misses the CI budget
@@ -168,13 +170,15 @@ flow and CPU time, and a transistor-level tone showed a distortion that no budge
    * - R5
      - A model cell of current, delay and state-dependent admittance moves no charge when it switches.
      - weakens a test
-     - Each model cell will carry its switch source charge.
-     - Comes with the real-number model, which is not built yet.
+     - Each model cell carries its switch source charge, C_sw from the 95 MHz run.
+     - The model's tests (one cell's toggle charge, and HD3 against the paper's relation for the
+       unary cells, with the full 8-bit tone as a listed miss) and its planted fault.
    * - R6
      - The flow's output window as first written let an output arrive 0.7 ns after the others.
      - weakens a test
      - The window as set_output_delay -max 3.5 and -min -0.2 against the 5 ns clock.
-     - Comes with the decoder's flow, which is not built yet.
+     - slack_slow and slack_fast rows of the flow bench, and the planted logic fault, which moves the
+       binary bits to 1.63 ns and fails slack_slow.
    * - R7
      - The IR-drop budget watched VBN, which carries no current, instead of VSSA.
      - weakens a test

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Datasheet table from the values.csv files of a sign-off run and the configurations' rows.
-# usage: tclsh scripts/datasheet_table.tcl CONFIG.toml VALUES.csv [CONFIG.toml VALUES.csv ...]
+# usage: tclsh scripts/datasheet_table.tcl CONFIG.toml... VALUES.csv...
 
 proc fail {message} {
     puts stderr "datasheet_table: $message"
@@ -82,47 +82,64 @@ proc number {value} {
     return [format %.4g $value]
 }
 
-if {[llength $argv] < 2 || [llength $argv] % 2} {
-    fail "usage: datasheet_table.tcl CONFIG.toml VALUES.csv \[CONFIG.toml VALUES.csv ...\]"
+set configs [lsearch -all -inline -glob $argv *.toml]
+set tables [lsearch -all -inline -glob $argv *.csv]
+if {![llength $configs] || ![llength $tables] || [llength $configs] + [llength $tables] != [llength $argv]} {
+    fail "usage: datasheet_table.tcl CONFIG.toml... VALUES.csv..."
+}
+
+# rows of every configuration once, values of every run merged
+set rows {}
+set seen {}
+foreach config $configs {
+    foreach row [read_rows $config] {
+        if {[dict get $row name] in $seen} { continue }
+        lappend seen [dict get $row name]
+        lappend rows $row
+    }
+}
+set values {}
+foreach csv $tables {
+    dict for {name entries} [read_values $csv] {
+        if {[dict exists $values $name]} { fail "row $name has values in two runs" }
+        dict set values $name $entries
+    }
 }
 
 puts "| Row | Range | Min | Typ | Max | Limit | Unit | From |"
 puts "|---|---|---|---|---|---|---|---|"
-foreach {config csv} $argv {
-    set values [read_values $csv]
-    foreach row [read_rows $config] {
-        set name [dict get $row name]
-        set limit [expr {[dict get $row min] ne "" ? "≥ [dict get $row min]" : "≤ [dict get $row max]"}]
-        if {[dict get $row stretch]} { append limit " (stretch)" }
-        if {![dict exists $values $name]} {
-            puts "| $name | | | | | $limit | [dict get $row unit] | not measured |"
-            continue
-        }
+foreach row $rows {
+    set name [dict get $row name]
+    set limit [expr {[dict get $row min] ne "" ? "≥ [dict get $row min]" : "≤ [dict get $row max]"}]
+    if {[dict get $row stretch]} { append limit " (stretch)" }
+    if {![dict exists $values $name]} {
+        puts "| $name | | | | | $limit | [dict get $row unit] | not measured |"
+        continue
+    }
 
-        # one line per range where the row sets it
-        set groups [dict create]
-        foreach entry [dict get $values $name] {
+    # one line per range where the row sets it
+    set groups [dict create]
+    foreach entry [dict get $values $name] {
+        lassign $entry where value
+        set range ""
+        if {[regexp {rng=([01])} $where -> bit]} {
+            set range [expr {$bit ? "4 mA" : "1 mA"}]
+        } elseif {[regexp {^(settle|psrr|zout)\.} [dict get $row figure]]} {
+            set range "4 mA"
+        }
+        dict lappend groups $range [list $where $value]
+    }
+    foreach range [lsort [dict keys $groups]] {
+        set all {}
+        set typical {}
+        foreach entry [dict get $groups $range] {
             lassign $entry where value
-            set range ""
-            if {[regexp {rng=([01])} $where -> bit]} {
-                set range [expr {$bit ? "4 mA" : "1 mA"}]
-            } elseif {[regexp {^(settle|psrr|zout)\.} [dict get $row figure]]} {
-                set range "4 mA"
-            }
-            dict lappend groups $range [list $where $value]
+            lappend all $value
+            if {[lindex $where 0] eq "tt"} { lappend typical $value }
         }
-        foreach range [lsort [dict keys $groups]] {
-            set all {}
-            set typical {}
-            foreach entry [dict get $groups $range] {
-                lassign $entry where value
-                lappend all $value
-                if {[lindex $where 0] eq "tt"} { lappend typical $value }
-            }
-            set typ [expr {[llength $typical] ? [median $typical] : ""}]
-            puts "| $name | $range | [number [tcl::mathfunc::min {*}$all]] | [number $typ] |\
-                  [number [tcl::mathfunc::max {*}$all]] | $limit | [dict get $row unit] |\
-                  [source_of [dict get $row figure]] |"
-        }
+        set typ [expr {[llength $typical] ? [median $typical] : ""}]
+        puts "| $name | $range | [number [tcl::mathfunc::min {*}$all]] | [number $typ] |\
+              [number [tcl::mathfunc::max {*}$all]] | $limit | [dict get $row unit] |\
+              [source_of [dict get $row figure]] |"
     }
 }

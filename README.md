@@ -24,11 +24,12 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 ## Results
 
-Every figure below is from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
-f72069d (2026-12-20, 2 cores; every one of its 286 values equals that of the run of ab5b200), with gyra_core extracted from its drawing (capacitance only) and the bias
-and drivers as schematics. The tone figures are from `make tone` on the benches of the same commit, with
-the same extracted core. The real-number model is not built yet. The design note gives every row at every
-corner.
+The transistor and decoder figures below are from the sign-off run of `taskset -c 0,1 bash .ci/run` in a
+clean clone of commit 32ebfc9 (2026-12-20, 2 cores), with gyra_core extracted from its drawing
+(capacitance only) and the bias and drivers as schematics. The tone figures are from `make tone` on the
+benches of commit ab5b200, with the same extracted core. The model rows come from `make model_rows` on
+commit 1082fc1, which runs the model bench outside CI (model note). The datasheet (doc/datasheet.md)
+gives every row with its minimum, typical and maximum, and the design note every row at every corner.
 
 | Row (limit) | tt, 4 mA | tt, 1 mA | worst other corner | Source |
 |---|---|---|---|---|
@@ -43,9 +44,16 @@ corner.
 | zout, unary cell at 100 MHz (at least 20 kohm) | 54.3 kohm | | 51.6 kohm (ss_hot) | extracted |
 | power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.51 mW | 3.51 mW | | extracted |
 | tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 59.82 dBc | 59.53 dBc | | extracted |
-| sfdr, model_error | not built | not built | | |
+| sfdr from the model, worst of 4 samples (at least 50 dBc, stretch 54) | 60.39 dBc | 56.27 dBc | 50.90 dBc (ss_cold, 1 mA) | model, outside CI |
+| model_error, worst of 4 samples (at most 0.2 LSB) | 0.0102 LSB | 0.0018 LSB | 0.0249 LSB (ff_split, 4 mA) | model, outside CI |
+| model against the transistor-level tone at tt (within 3 dB) | +0.24 dB | −0.27 dB | | model and extracted |
+| logic_fails and reset_unknowns (none) | 0 and 0 | | | RTL in Icarus |
+| route_violations (none), slack_slow and slack_fast (at least 0) | 0 | | 0.120 ns (slow), 0.079 ns (fast) | routed netlist |
 
-signoff marks every row "met on the schematic", because the bias and the drivers have no layout. The
+signoff marks every transistor row "met on the schematic", because the bias and the drivers have no
+layout. The decoder's 19 outputs leave their flops directly and reach the drivers 1.12 to 1.36 ns after
+CLK rising at the slow corner (a spread of 24 ps) and 0.38 to 0.46 ns at the fast corner (8 ps), each
+loaded with 2.6 fF, the DIN input of one driver. The
 settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.40 mV at
 worst (ff_split), against the plan's 0.1 mV. The move is a spike of less than 0.5 ns, and at every
 sampling instant of the run VBN is within 0.037 mV of its final value at every corner (design note). The
@@ -101,24 +109,31 @@ patch, rsync, numpy and Icarus from Debian where they are missing, and stops wit
 the other EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit f72069d (`git clone . /tmp/x`), with an empty HOME
-and nothing beside the clone, took 1:20:27 (80.5 minutes) of wall time and 159 CPU-minutes (9334 s user,
-198 s system), and ended SIGNOFF OPEN on both configurations with exit 0. `make test` alone took 4826 s.
-A check of the settle deck ran on two other cores for its first five minutes. The run of commit ab5b200
-before it took 100.3 minutes, with `make tone`
-on two other cores for its first 70 minutes and a second alignment run in every levels and settle deck.
-The CPU note (doc/cpu.md) records every bench setting that we compared.
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 32ebfc9 (`git clone . /tmp/x`), with an empty
+HOME and nothing beside the clone, took 1:19:27 (79.5 minutes) of wall time and 153 CPU-minutes (8940 s
+user, 251 s system), and ended SIGNOFF OPEN on both configurations with exit 0. `make test` alone took
+4767 s. The fault check of `make model_fault` ran on four to six other cores for its first 45 minutes,
+and a `signoff run --release` for five minutes after that. All 286 transistor-level values equal those of the run of commit f72069d before
+it (80.5 minutes, 159 CPU-minutes). The CPU note (doc/cpu.md) records every bench setting that we
+compared.
 
-| Item (2-core CI run of f72069d, wall time of each run on its own core) | Runs | Per run | Total |
+| Item (2-core CI run of 32ebfc9, wall time of each run on its own core) | Runs | Per run | Total |
 |---|---|---|---|
-| levels (4 corners × 2 ranges) | 8 | 11.3 min | 90 min |
-| inl (8 nominal, 40 samples) | 48 | 33 s | 26 min |
-| psrr (20 samples × 4 corners) | 80 | 12 s | 16 min |
-| settle (4 corners) | 4 | 4.7 min | 19 min |
-| power (2 ranges) | 2 | 1.9 min | 3.8 min |
+| levels (4 corners × 2 ranges) | 8 | 9.8 min | 79 min |
+| inl (8 nominal, 40 samples) | 48 | 26 s | 21 min |
+| psrr (20 samples × 4 corners) | 80 | 14 s | 19 min |
+| settle (4 corners) | 4 | 4.8 min | 19 min |
+| power (2 ranges) | 2 | 2.0 min | 4.1 min |
 | zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 11 s | 1.4 min |
-| the zout fault, DRC, LVS and extraction of gyra_core, its two LVS faults, builds and script tests | | | about 3 min |
-| whole run, CPU time | | | 159 CPU-min |
+| flow (the decoder through the stock flow, and OpenSTA at two corners) | 1 | 2.2 min | 2.2 min |
+| logic and reset (Icarus) | 2 | 32 s and 0.3 s | 0.5 min |
+| faults of gyra.toml (zout, and the logic fault's flow run) | 2 | | 2.4 min |
+| gyra_core.toml (DRC, LVS, extraction and two layout faults), builds with the model's compile, script tests | | | about 5 min |
+| whole run, CPU time | | | 153 CPU-min |
+
+The model bench does not run in CI. `make model_rows` ran its 32 runs of commit 1082fc1 in 9.6 minutes
+on six cores and 49 CPU-minutes (92 CPU-s a run), and its planted fault would add as many again, which
+together would take a 2-core CI run to about 130 minutes.
 
 The sign-off run of commit 5dd5108 took 267 CPU-minutes. The levels runs came down from about 20.5 to
 11.3 minutes each with the digital decoder clock, a breakpoint on every decoder event, trtol at 7 and a
@@ -141,4 +156,4 @@ there. A PSRR run spends about 8 s reading and expanding the kit's models and th
 | scripts/ | the array's placement map, synthesis, the measurement scripts, the model bench and runner, code patterns, plots, the datasheet table and the VSSA drop check |
 | signoff/ | the locked limits, the configurations of the whole DAC and of the drawn core, and the pending list |
 | tests/ | tests of the measurement scripts, their cases, and the planted faults |
-| doc/ | datasheet, design note, drawn-core note, tone note, CPU note, design review findings, failure notes and plots |
+| doc/ | datasheet, design note, drawn-core note, model note, tone note, CPU note, design review findings, failure notes and plots |

@@ -61,6 +61,25 @@ first so that the record starts in its steady state. The phase of 0.005 only par
 of the zero-phase tone, and the ideal model reads 62.35 dBc on it. sfdr_tone_db is the same analysis on
 the record of `make tone`. Both use scripts/sfdr.py, which counts DC as a spur.
 
+## Rows
+
+`make model_rows` on commit 1082fc1 ran the model bench at every corner in both ranges with the four
+fixed-seed samples of the rows (32 runs, 92 CPU-s each on average). Each cell gives the worst and the best
+sample, 4 mA first.
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_split |
+|---|---|---|---|---|
+| sfdr, 4 mA (at least 50 dBc, stretch 54) | 60.39 to 62.40 | 53.66 to 62.40 | 57.43 to 62.33 | 61.10 to 62.41 |
+| sfdr, 1 mA | 56.27 to 62.47 | 50.90 to 62.47 | 54.77 to 62.46 | 59.96 to 62.48 |
+| model_error, 4 mA (at most 0.2 LSB) | 0.0102 to 0.0036 | 0.0035 to 0.0006 | 0.0077 to 0.0054 | 0.0249 to 0.0143 |
+| model_error, 1 mA | 0.0018 to 0.0010 | 0.0018 to 0.0010 | 0.0017 to 0.0011 | 0.0027 to 0.0012 |
+
+Both rows are met everywhere, and the stretch row misses twice (ss_cold, sample 1, in both ranges).
+Sample 1 is the weakest at every corner, and its largest spur is the DC bin. No transistor-level tone
+has been run with that sample, so we do not know yet whether the transistors share the offset or whether
+it comes from the split of the unary transients described under Parameters. The rows run outside CI, so they stand
+on the pending list with these figures.
+
 ## The model against the transistors
 
 `make model_tone` runs the model bench at tt without mismatch in both ranges and compares the model's
