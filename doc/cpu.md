@@ -193,3 +193,14 @@ after the CLK pin, and write no record when it exceeds 50 ps. One settle run at 
 clock advance forced 200 ps off showed that such a run fails its row. The deck as it stood before this
 change already failed it, because signoff voids a run whose log prints an error, and the present deck
 fails it twice over, since its post script then finds no record.
+
+## Model bench
+
+The model bench needs the whole netlist in one session, so it pays for the extracted core in every part:
+about 8 s to load, 12 to 22 s for its 51 DC points at about 25 Newton iterations each, 7 to 11 s for four
+AC operating points, 48 to 56 s for a transient of eight conversion edges, and 5 to 8 s for the model
+runner (tt, both ranges, two samples). At 92 CPU-s a run on average its 32 runs take 49 CPU-minutes, and
+the planted fault that reruns them doubles that, against the 13 and 16 CPU-minutes of the plan. The
+bench therefore runs outside CI (model-bench-cpu failure note). The settings that we measured on it,
+each against the slower one on the same run, are in that note. The DC points cost as much as if each
+started afresh, and the INL sweep shows the same count, so that is where the next cut lies for both.

@@ -43,8 +43,8 @@ every figure here is untrimmed.
 | Load on each output, to VDDA | | 50 | | ohm |
 | Capacitance on each output, pad and bench | | 2 | | pF |
 
-The outputs must stay within the compliance that the 50 ohm loads give, which is VDDA minus at most
-0.2 V at 4 mA. The decoder's outputs must reach the drivers between 0.2 and 1.5 ns after CLK rising, which
+Every figure was simulated with this load, which holds each output within 0.2 V of VDDA at 4 mA and
+within 50 mV at 1 mA. A larger output swing was not simulated. The decoder's outputs must reach the drivers between 0.2 and 1.5 ns after CLK rising, which
 its routed netlist holds with a 5 % derate (below).
 
 ## Transfer function and timing
@@ -138,8 +138,8 @@ Every row is met. The stretch rows, which gate nothing, are met for INL and miss
 sample 1 (50.90 and 53.66 dBc against 54). The transistor-level tone of `make tone` at tt (extracted
 core, no mismatch) reads 59.82 dBc at 4 mA and 59.53 dBc at 1 mA on its 256-sample record, against an
 ideal limit of 60.08 dBc, and the model agrees with both within 0.3 dB. signoff reports the transistor
-rows as met on the schematic, because the bias and the drivers have no layout, and the model rows run
-outside CI, so both stand on the pending list with these figures.
+rows as met on the schematic, because the bias and the drivers have no layout. The model rows run
+outside CI, so they stand on the pending list with these figures.
 
 ## Plots
 

@@ -99,6 +99,6 @@ cells alone read −52.4 dBc against −52.6 dBc.
 
 ## Run time
 
-A model run itself takes about 4 CPU-s (three simulations and the figures). The model bench around it
+A model run itself takes 4 to 8 CPU-s (three simulations and the figures). The model bench around it
 takes 70 to 100 CPU-s, most of it in the whole-netlist transient, which is why its rows run outside CI
 (doc/failures/model-bench-cpu.md).
