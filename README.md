@@ -75,6 +75,18 @@ endpoint line, which would hide a wrong or dead range. ramp_steps holds every st
 a level that wanders fails even where the endpoint rows pass. Open items, with their measured values and
 reasons, are listed in signoff/pending.
 
+### Release
+
+`signoff run --release` was tried on both configurations, and neither may be released yet.
+signoff/gyra_core.toml ended SIGNOFF FAIL, held back by zout_core: the row is met at every corner on
+the extracted core, but its bench also holds the bias and the drivers, which are not drawn, so signoff
+counts it as met on the schematic only. signoff/gyra.toml, run on eight cores on the code of commit
+32ebfc9 (26.5 minutes), ended SIGNOFF FAIL, held back by sfdr and model_error, whose model bench runs
+outside CI and is therefore not in that configuration. Its other 18 rows and both faults passed. The
+project's own open rows (core_cs_capacitance, vbn_kick, drv_x_rise and fault_model) would hold a release
+back as well. The model's fault itself is caught: `make model_fault` passed (the patched copy read
+21.98 to 36.97 dBc in all 32 runs), outside CI.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine of this project's kind:
@@ -93,8 +105,8 @@ the picture of the drawn core (with a python that has the klayout module, $PYTHO
 
 The model bench runs outside CI, because one run takes 70 to 100 CPU-s and its rows need 32 runs (model
 note). `make model_rows` runs the rows sfdr, sfdr_stretch and model_error at every corner, sample and range
-(about 50 CPU-minutes, `JOBS=N` runs N at once), `make model_fault` runs the planted faults with the
-model's among them, and `make model_tone` compares the model at tt with the transistor-level tone of
+(about 50 CPU-minutes, `JOBS=N` runs N at once), `make model_fault` runs signoff's check of the
+model's planted fault (about 100 CPU-minutes), and `make model_tone` compares the model at tt with the transistor-level tone of
 `make tone`.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and is not part of this

@@ -6,5 +6,7 @@ copy: every levels, INL, settle, PSRR and power run and the 32 model runs. On si
 on the other two, that took more than the 60 minutes that patience 1 allows (165 CPU-minutes had gone
 into it), and all three faults were reported as errors. The patched runs themselves had finished. The model's fault
 (the SN pull-up at L = 1.5 um) failed sfdr in all 32 runs, 21.98 to 36.97 dBc, while `make model_rows`
-of the clean design had met it at 50.90 dBc or more. benches/model/gyra_model.toml now sets
-patience = 3, and the fault check has not been rerun with it.
+of the clean design had met it at 50.90 dBc or more. benches/model/gyra_model.toml now holds only the
+leaves, the model bench and its fault, so the clean rerun is the model's 32 runs, and it sets
+patience = 3. `make model_fault` then passed in 13.9 minutes on eight cores (98 CPU-minutes): the
+patched copy failed sfdr in all 32 runs and the clean one met it.
