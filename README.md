@@ -121,7 +121,7 @@ patch, rsync, numpy and Icarus from Debian where they are missing, and stops wit
 the other EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit 32ebfc9 (`git clone . /tmp/x`), with an empty
+`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 32ebfc9 (the CI run of that commit), with an empty
 HOME and nothing beside the clone, took 1:19:27 (79.5 minutes) of wall time and 153 CPU-minutes (8940 s
 user, 251 s system), and ended SIGNOFF OPEN on both configurations with exit 0. `make test` alone took
 4767 s. The fault check of `make model_fault` ran on four to six other cores for its first 45 minutes,
