@@ -119,9 +119,9 @@ model_tone: model patterns
 	@status=0; for range in 0 1; do \
 	    params=$(or $(MODEL_TONE_PARAMS),$(BUILD)/model_tone/spec/model)/tt_rng_$$range.0; \
 	    echo "== model against transistors, tone at tt, rng $$range"; \
-	    tclsh scripts/model_run.tcl $$params/model.par $$params/levels.dat $(BUILD)/model_tone/rng_$$range \
+	    tclsh model/model_run.tcl $$params/model.par $$params/levels.dat $(BUILD)/model_tone/rng_$$range \
 	        > $(BUILD)/model_tone/rng_$$range.log || { cat $(BUILD)/model_tone/rng_$$range.log; status=1; continue; }; \
-	    python3 scripts/model_figures.py $(BUILD)/model_tone/rng_$$range --compare $(TONE_RUNS)/tt_rng_$$range.0/tone.dat || status=1; \
+	    python3 model/model_figures.py $(BUILD)/model_tone/rng_$$range --compare $(TONE_RUNS)/tt_rng_$$range.0/tone.dat || status=1; \
 	done; exit $$status
 
 # model rows at every corner, sample and range, and the model's planted fault, outside CI

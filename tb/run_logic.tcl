@@ -27,7 +27,7 @@ set seed 20261220
 set dir [sim::work_dir logic]
 set params [file join $dir ideal_rng$range.txt]
 
-if {[catch {exec tclsh [file join $root scripts model_ideal.tcl] $range $params 2>@1} message]} {
+if {[catch {exec tclsh [file join $root model model_ideal.tcl] $range $params 2>@1} message]} {
     fail "no ideal model parameters: $message"
 }
 

@@ -12,9 +12,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
 BINARY = os.path.join(ROOT, "build", "model", "gyra_model_tb")
-RUNNER = os.path.join(ROOT, "scripts", "model_run.tcl")
-FIGURES = os.path.join(ROOT, "scripts", "model_figures.py")
-IDEAL = os.path.join(ROOT, "scripts", "model_ideal.tcl")
+RUNNER = os.path.join(ROOT, "model", "model_run.tcl")
+FIGURES = os.path.join(ROOT, "model", "model_figures.py")
+IDEAL = os.path.join(ROOT, "model", "model_ideal.tcl")
 SCRATCH = os.path.join(ROOT, "build", "tests", "model")
 
 LSB_CURRENT = 4e-3 / 255

@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root scripts model_bench.tcl]
+source [file join $root model model_bench.tcl]
 
 set passed 0
 set failed 0
@@ -360,7 +360,7 @@ check "CPU from times" {model_bench::child_seconds "0m0.010s 0m0.002s\n1m2.500s 
 refuses "CPU from garbled times" {model_bench::child_seconds "no times here"} "*no CPU time*"
 
 # the bench itself fails without its settings
-set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root scripts model_bench.tcl] 2>@1} output]
+set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root model model_bench.tcl] 2>@1} output]
 if {$status && [string match "*Error:*SIGNOFF_*not set*" $output]} {
     puts "ok   bench fails without its settings"
     incr passed

@@ -12,7 +12,7 @@ proc fail {message} {
 }
 
 if {[llength $argv] != 3} {
-    fail "usage: tclsh scripts/model_run.tcl PARAMS LEVELS DIR"
+    fail "usage: tclsh model/model_run.tcl PARAMS LEVELS DIR"
 }
 lassign $argv params levels out
 foreach {path what} [list $params "parameter file" $levels "levels file" $binary "compiled model (make model)" \
@@ -62,7 +62,7 @@ foreach run {levels tone record} {
 }
 
 # figures
-if {[catch {exec python3 [file join $root scripts model_figures.py] $levels $out 2>@1} figures]} {
+if {[catch {exec python3 [file join $root model model_figures.py] $levels $out 2>@1} figures]} {
     fail "figures failed: $figures"
 }
 puts $figures

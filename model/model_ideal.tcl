@@ -3,7 +3,7 @@
 # usage: model_ideal.tcl RNG FILE
 
 if {[llength $argv] != 2 || [lindex $argv 0] ni {0 1}} {
-    puts stderr "usage: tclsh scripts/model_ideal.tcl RNG FILE   (RNG is 0 for 1 mA or 1 for 4 mA)"
+    puts stderr "usage: tclsh model/model_ideal.tcl RNG FILE   (RNG is 0 for 1 mA or 1 for 4 mA)"
     exit 1
 }
 lassign $argv range path

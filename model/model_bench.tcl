@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Model bench: block runs of one mismatch draw in one ngspice session, then the real-number model.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
 
 namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -161,7 +161,7 @@ proc model_bench::write_deck {folder} {
     lappend table "wrdata gates.dat $names"
     set table [join $table "\n"]
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set handle [open [file join $root benches model model.sp]]
+    set handle [open [file join $root model model_bench.sp]]
     set deck [string map [list \
         @HEADER@ [setting SIGNOFF_HEADER] \
         @NETLIST@ [setting SIGNOFF_NETLIST] \
@@ -794,7 +794,7 @@ proc model_bench::main {} {
     puts "cpu_ngspice_s = [format %.2f $cpu]"
 
     # the model
-    set runner [file join $root scripts model_run.tcl]
+    set runner [file join $root model model_run.tcl]
     if {![file exists $runner]} {
         error "$runner is missing, so the model did not run"
     }

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 from sfdr import InputError, analyse, falling_edges, read_codes, read_table  # noqa: E402
 
 LEVEL_CODES = [round(255 * k / 31) for k in range(32)]
@@ -90,7 +90,7 @@ def compare(folder, transistor_table):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("levels", nargs="?", help="transistor levels table with columns code and vdiff")
-    parser.add_argument("folder", help="folder of the model run, as written by scripts/model_run.tcl")
+    parser.add_argument("folder", help="folder of the model run, as written by model/model_run.tcl")
     parser.add_argument("--compare", metavar="TABLE",
                         help="compare the record run with this transistor-level tone table instead")
     arguments = parser.parse_args()

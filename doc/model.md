@@ -31,9 +31,9 @@ and it is replayed from the latch edge at every switch.
 
 ## Parameters
 
-The model bench (scripts/model_bench.tcl, deck benches/model/model.sp) runs one ngspice session through
+The model bench (model/model_bench.tcl, deck model/model_bench.sp) runs one ngspice session through
 the header and netlist that signoff gives it, so the model and the transistor levels share one mismatch
-draw. It writes model.par and levels.dat and then runs scripts/model_run.tcl.
+draw. It writes model.par and levels.dat and then runs model/model_run.tcl.
 
 | Parameter | Block run |
 |---|---|
@@ -53,7 +53,7 @@ because they measured below 0.25 fF and within 18 ps of it. On the same run that
 
 ## Figures
 
-scripts/model_run.tcl plays three code lists through the decoder and the model. Each of the 32 level
+model/model_run.tcl plays three code lists through the decoder and the model. Each of the 32 level
 codes is held four cycles and read at 90 % of its last period, and model_err_lsb is the worst difference
 from the transistor levels in LSB of their endpoint line. sfdr_db comes from a 1024-sample coherent tone
 of 487 cycles (95.1 MHz), round(127.5 + 127.5 sin(2π(487n + 0.005)/1024)), whose own last 16 codes run
