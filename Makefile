@@ -17,7 +17,7 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean crossed model model_tone model_rows model_fault
+.PHONY: all netlists cosim gates patterns layout layout_png test check-scripts signoff ramp tone plots gnuplot clean crossed model model_tone sfdr_yield sfdr_draw
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates patterns layout model
@@ -107,7 +107,7 @@ tone: all
 # model against the transistor-level tone of `make tone`, at tt without mismatch in both ranges
 # The model bench writes the parameters; MODEL_TONE_PARAMS may name a folder of tt_rng_0.0 and tt_rng_1.0
 # runs (model.par and levels.dat) in its place. The target never runs `make tone` itself.
-MODEL_CONFIG      := benches/model/gyra_model.toml
+MODEL_CONFIG      := signoff/gyra.toml
 TONE_RUNS         ?= $(BUILD)/tone/spec/tone
 MODEL_TONE_PARAMS ?=
 model_tone: model patterns
@@ -124,15 +124,20 @@ model_tone: model patterns
 	    python3 model/model_figures.py $(BUILD)/model_tone/rng_$$range --compare $(TONE_RUNS)/tt_rng_$$range.0/tone.dat || status=1; \
 	done; exit $$status
 
-# model rows at every corner, sample and range, and the model's planted fault, outside CI
-# A model run takes 70 to 100 CPU-s, so the 32 runs of the rows do not fit the 2-core CI budget.
-JOBS ?= 4
-model_rows: all
-	rm -rf $(BUILD)/model_rows
-	signoff sim $(MODEL_CONFIG) model --corner tt,ss_cold,ss_hot,ff_split --at rng=0,1 -j $(JOBS) --out $(BUILD)/model_rows
+# SFDR over mismatch: the model bench at every corner in both ranges over 20 samples, outside CI,
+# then the transistor tone on the worst of those draws through that run's own deck
+JOBS    ?= 4
+SAMPLES ?= 20
+YIELD   := $(BUILD)/sfdr_yield
+sfdr_yield: all
+	rm -rf $(YIELD)
+	signoff sim $(MODEL_CONFIG) model --corner tt,ss_cold,ss_hot,ff_split --at rng=0,1 --samples $(SAMPLES) \
+	    -j $(JOBS) --out $(YIELD) > $(YIELD).log 2>&1 || { tail -20 $(YIELD).log; exit 1; }
+	tclsh model/model_yield.tcl $(YIELD)/spec/model
 
-model_fault: all
-	signoff run $(MODEL_CONFIG) --only faults
+sfdr_draw: all
+	@test -d $(YIELD)/spec/model || { echo "no yield run in $(YIELD) (make sfdr_yield)"; exit 1; }
+	tclsh model/model_draw.tcl $(YIELD)/spec/model $(BUILD)/sfdr_draw
 
 # design-note and datasheet plots
 plots: all gnuplot
