@@ -59,7 +59,7 @@ $(LAYOUT): layout/gyra_core.tcl scripts/array_map.tcl
 
 # real-number model with the decoder and its testbench, compiled once
 # gyra_dec.sv has no timescale of its own, so Verilator is given the model's.
-$(MODEL): model/gyra_model_tb.sv model/gyra_model.sv $(RTL)
+$(MODEL): model/gyra_model_pkg.sv model/gyra_model_tb.sv model/gyra_model.sv $(RTL)
 	@rm -rf $(@D) && mkdir -p $(@D)
 	verilator --binary --timing -Wno-fatal --timescale 1ns/1ps --top-module gyra_model_tb \
 	    --Mdir $(@D) -o $(@F) $^ > $(@D)/verilator.log 2>&1 || { tail -20 $(@D)/verilator.log; exit 1; }

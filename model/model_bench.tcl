@@ -342,16 +342,39 @@ proc model_bench::step_delay {samples step height} {
 }
 
 # samples less the base value and an ideal step of the given height at the delay
+# The step takes the sample nearest the delay part way, so that the samples' trapezoid holds exactly
+# the step's charge wherever the delay falls between them. A whole-sample step would move up to half
+# a sample of charge (0.16 fC for a unary cell at 1 mA and 5 ps) between the wave and the step.
 proc model_bench::step_residue {samples step height delay} {
     set base [lindex $samples 0]
     set result {}
     set j 0
     foreach value $samples {
-        set ideal [expr {$j * $step >= $delay - 1e-6 * $step ? $height : 0.0}]
-        lappend result [expr {$value - $base - $ideal}]
+        set share [expr {min(1.0, max(0.0, ($j * $step - $delay) / $step + 0.5))}]
+        lappend result [expr {$value - $base - $share * $height}]
         incr j
     }
     return $result
+}
+
+# delay of the step that carries the same charge as the differential current (p - n)/2 of one edge,
+# in seconds from the grid's start
+proc model_bench::charge_delay {p n step height} {
+    if {[llength $p] != [llength $n] || [llength $p] < 2} { error "a charge delay needs two waves of one length" }
+    set base [expr {([lindex $p 0] - [lindex $n 0]) / 2.0}]
+    set charge 0.0
+    set previous 0.0
+    foreach value_p [lrange $p 1 end] value_n [lrange $n 1 end] {
+        set value [expr {($value_p - $value_n) / 2.0 - $base}]
+        set charge [expr {$charge + ($previous + $value) * $step / 2.0}]
+        set previous $value
+    }
+    set length [expr {([llength $p] - 1) * $step}]
+    set delay [expr {$length - $charge / $height}]
+    if {$delay <= 0 || $delay >= $length} {
+        error "the edge's charge puts its step at [format %.4g $delay] s, outside its wave"
+    }
+    return $delay
 }
 
 # transient: per edge the cell type and direction, its delays and its waves on both sides
@@ -422,9 +445,9 @@ proc model_bench::gate_crossing {times difference edge direction} {
     error "SP and SN do not cross ([string map {rise up fall down} $direction]) within 2 ns of the edge at [format %.4g $edge] s"
 }
 
-# each unary cell's rise and fall crossing against the probe cell's, from the two skew edges
-# Returns a dict of cell to {rise_offset fall_offset}.
-proc model_bench::unary_offsets {columns vddd probe} {
+# each unary cell's own rise and fall crossing, from the two skew edges
+# Returns a dict of cell to {rise fall}, each from its conversion edge.
+proc model_bench::unary_crossings {columns vddd} {
     variable edge_codes
     variable skew_cells
     set times [dict get $columns time]
@@ -446,13 +469,34 @@ proc model_bench::unary_offsets {columns vddd probe} {
         }
         dict set crossings $cell [list $rise $fall]
     }
+    return $crossings
+}
+
+# rise and fall delays of every unary cell
+# Each cell keeps its own rise-fall difference at SP/SN, and the latency from the crossings to the
+# output is the probe's mean, the same for both edges. The probe's own lone edges put its charge up
+# to 0.8 fC away from what its crossings give, so taking its rise and fall latencies apart would hand
+# that error to all 15 cells. Takes the probe's mean charge delay. Returns a dict of cell to {rise fall}.
+proc model_bench::unary_delays {crossings probe probe_delay} {
     lassign [dict get $crossings $probe] probe_rise probe_fall
-    set offsets [dict create]
+    set latency [expr {$probe_delay - ($probe_rise + $probe_fall) / 2.0}]
+    set delays [dict create]
     dict for {cell pair} $crossings {
         lassign $pair rise fall
-        dict set offsets $cell [list [expr {$rise - $probe_rise}] [expr {$fall - $probe_fall}]]
+        dict set delays $cell [list [expr {$rise + $latency}] [expr {$fall + $latency}]]
     }
-    return $offsets
+    return $delays
+}
+
+# on/off charge of cells from their currents and delays: a late rise gives IOUTP less charge
+# Returns a dict of cell to charge.
+proc model_bench::delay_charges {currents delays} {
+    set charges [dict create]
+    dict for {cell pair} $delays {
+        lassign $pair rise fall
+        dict set charges $cell [expr {[lindex $currents $cell] * ($fall - $rise)}]
+    }
+    return $charges
 }
 
 # charge of the skew edges
@@ -520,6 +564,16 @@ proc model_bench::shifted {samples step shift} {
     return $result
 }
 
+# the value of largest magnitude, with its sign
+proc model_bench::largest {values} {
+    if {![llength $values]} { error "largest of nothing" }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} { set result $value }
+    }
+    return $result
+}
+
 # parameter file
 proc model_bench::format_values {values} {
     return [join [lmap value $values {format %.6e $value}] " "]
@@ -532,14 +586,14 @@ proc model_bench::write_parameters {path rng vdda cells waves} {
     variable wave_step
     variable weights
     set handle [open $path w]
-    puts $handle "gyra_model_parameters 1"
+    puts $handle "gyra_model_parameters 2"
     puts $handle "rng $rng"
     puts $handle "vdda $vdda"
     puts $handle "rload $rload"
     puts $handle "cload $cload"
     puts $handle "cout 0"
     puts $handle "step $model_step"
-    puts $handle "# cell K WEIGHT I DELAY G_ON C_ON G_OFF C_OFF C_SW"
+    puts $handle "# cell K WEIGHT I DELAY_RISE DELAY_FALL G_ON C_ON G_OFF C_OFF C_SW"
     foreach cell [lsort -integer [dict keys $cells]] {
         puts $handle "cell $cell [lindex $weights $cell] [format_values [dict get $cells $cell]]"
     }
@@ -578,7 +632,7 @@ proc model_bench::read_parameters {path} {
         }
         set key [lindex $fields 0]
         if {!$header} {
-            if {$fields ne {gyra_model_parameters 1}} { error "$path line $row: no header" }
+            if {$fields ne {gyra_model_parameters 2}} { error "$path line $row: no header" }
             set header 1
             continue
         }
@@ -588,7 +642,7 @@ proc model_bench::read_parameters {path} {
                 dict set result $key [lindex $fields 1]
             }
             cell {
-                if {[llength $fields] != 10} { error "$path line $row: a cell line has 10 fields, not [llength $fields]" }
+                if {[llength $fields] != 11} { error "$path line $row: a cell line has 11 fields, not [llength $fields]" }
                 set cell [lindex $fields 1]
                 if {![string is integer -strict $cell] || $cell < 0 || $cell > 18} { error "$path line $row: no cell $cell" }
                 if {[dict exists $result cells $cell]} { error "$path line $row: cell $cell is repeated" }
@@ -657,12 +711,6 @@ proc model_bench::run {command folder log} {
 }
 
 proc model_bench::main {} {
-    variable root
-    variable types
-    variable small_types
-    variable frequency
-    variable weights
-    variable rload
     set folder [setting SIGNOFF_DIR]
     set rng [setting SIGNOFF_RNG]
     set vdda [number SIGNOFF_VDD [setting SIGNOFF_VDD]]
@@ -676,6 +724,21 @@ proc model_bench::main {} {
     write_deck $folder
     set cpu [run "ngspice -b -o ngspice.log model.sp" $folder model_run_ngspice.log]
     set parts [check_log [file join $folder ngspice.log]]
+
+    dict for {part seconds} $parts { puts "cpu_${part}_s = $seconds" }
+    puts "cpu_ngspice_s = [format %.2f $cpu]"
+    analyse $folder $rng $vdda $vddd
+}
+
+# parameters, levels and figures from the tables of one session, then the model
+proc model_bench::analyse {folder rng vdda vddd} {
+    variable root
+    variable types
+    variable small_types
+    variable frequency
+    variable weights
+    variable rload
+    variable wave_step
 
     lassign [dc_results [measure::table [file join $folder dc.dat] {select code ip in vp vn}]] currents levels
     set zero [ac_admittance [measure::table [file join $folder ac_-1]] $frequency]
@@ -696,7 +759,6 @@ proc model_bench::main {} {
         $vddd $currents [expr {[lindex $zero 1] / $omega}] $c_switch]
 
     # delays and waves per type, about the mean of its rising and falling delay
-    variable wave_step
     set cells [dict create]
     set waves {}
     set delays [dict create]
@@ -708,16 +770,48 @@ proc model_bench::main {} {
         dict set delays $type [list $delay [lindex [dict get $edges $type rise] 0] [lindex [dict get $edges $type fall] 0]]
     }
     foreach type $small_types { dict set delays $type [dict get $delays b4] }
-    set unary_probe [lindex [dict get $edges u rise] 4]
-    set offsets [unary_offsets [measure::table [file join $folder gates.dat]] $vddd $unary_probe]
 
-    # unary rise-fall split
-    # Every unary cell gets the probe's waves, moved by its own driver's mean crossing offset, and the
-    # rise and fall copies are moved apart by one split that gives the 15 copies the summed on/off
-    # charge that the skew edges record. The probe's own on/off charge is within the integration
-    # error (at 1 mA it moved by 1.4 fC between gear and trap, the skew sum by 0.01 fC per cell), and
-    # the drivers' rise-fall differences at SP and SN do not show in the output charge. Moving each
-    # copy by them put 0.7 fC into every on/off pair at 1 mA and a DC spur at -52 dBc into the tone.
+    # unary cells
+    # Every unary cell plays the probe's waves, moved to its own rise and fall delays. The copies are
+    # the probe's residue against its charge delays, so they carry no on/off charge of their own and
+    # each cell's charge is set by its delays alone.
+    set probe [lindex [dict get $edges u rise] 4]
+    set probe_charge_delays {}
+    foreach direction {rise fall} {
+        lassign [dict get $edges u $direction] - p n height
+        lappend probe_charge_delays [charge_delay $p $n $wave_step $height]
+    }
+    set crossings [unary_crossings [measure::table [file join $folder gates.dat]] $vddd]
+    set unary [unary_delays $crossings $probe [measure::mean $probe_charge_delays]]
+
+    for {set cell 0} {$cell < 19} {incr cell} {
+        set type [cell_type $cell]
+        lassign [dict get $admittances $type] g_on c_on g_off c_off c_sw
+        if {$type eq "u"} {
+            set cell_delays [dict get $unary $cell]
+            set references $probe_charge_delays
+        } else {
+            set delay [lindex [dict get $delays $type] 0]
+            set cell_delays [list $delay $delay]
+            set references $cell_delays
+        }
+        dict set cells $cell [list [lindex $currents $cell] {*}$cell_delays $g_on $c_on $g_off $c_off $c_sw]
+        if {$type in $small_types} continue
+
+        # The residue is taken against the recorded cell's own height, so that the difference between
+        # the two cells' currents does not stay in the wave's tail.
+        foreach direction {rise fall} delay $cell_delays reference $references {
+            lassign [dict get $edges $type $direction] - p n height
+            set p [shifted $p $wave_step [expr {$delay - $reference}]]
+            set n [shifted $n $wave_step [expr {$delay - $reference}]]
+            lappend waves [list $cell $direction p [step_residue $p $wave_step $height $delay]]
+            lappend waves [list $cell $direction n [step_residue $n $wave_step [expr {-$height}] $delay]]
+        }
+    }
+
+    # checks of the unary charges
+    # The skew edges' summed charge and the probe's lone charge are measured, beside the charges
+    # that the cells' delays give.
     set probe_waves {}
     foreach side {p n} sign {1 -1} {
         foreach direction {rise fall} {
@@ -727,33 +821,7 @@ proc model_bench::main {} {
     }
     set probe_charge [pair_charge [list {*}[lrange $probe_waves 0 1] {*}[lrange $probe_waves 2 3]] $wave_step]
     set unary_charge [expr {[skew_charge [measure::table [file join $folder tran.dat] {time clk ip in vp vn}] $vddd] / 15.0}]
-    set probe_current [lindex [dict get $edges u rise] 3]
-    set split [expr {($probe_charge - $unary_charge) / $probe_current}]
-
-    for {set cell 0} {$cell < 19} {incr cell} {
-        set type [cell_type $cell]
-        if {$type eq "u"} {
-            set move [expr {([lindex [dict get $offsets $cell] 0] + [lindex [dict get $offsets $cell] 1]) / 2.0}]
-            set shift [list [expr {$move + $split / 2.0}] [expr {$move - $split / 2.0}]]
-        } else {
-            set move 0.0
-            set shift {0.0 0.0}
-        }
-        set delay [expr {[lindex [dict get $delays $type] 0] + $move}]
-        lassign [dict get $admittances $type] g_on c_on g_off c_off c_sw
-        dict set cells $cell [list [lindex $currents $cell] $delay $g_on $c_on $g_off $c_off $c_sw]
-        if {$type in $small_types} continue
-
-        # A copy is the probe's residue against the probe's own step, so that the difference between
-        # the two cells' currents does not stay in the wave's tail.
-        foreach direction {rise fall} offset $shift {
-            lassign [dict get $edges $type $direction] - p n height
-            set p [shifted $p $wave_step $offset]
-            set n [shifted $n $wave_step $offset]
-            lappend waves [list $cell $direction p [step_residue $p $wave_step $height $delay]]
-            lappend waves [list $cell $direction n [step_residue $n $wave_step [expr {-$height}] $delay]]
-        }
-    }
+    set cell_charges [delay_charges $currents $unary]
 
     set parameters [file join $folder model.par]
     set levels_file [file join $folder levels.dat]
@@ -782,16 +850,14 @@ proc model_bench::main {} {
         puts "g_switched_${type}_us = [format %.5f [expr {($g_on - $g_off) * 1e6}]]"
     }
     puts "unary_pair_charge_fc = [format %.4f [expr {$unary_charge * 1e15}]]"
+    puts "unary_cell_charge_fc = [format %.4f [expr {[measure::mean [dict values $cell_charges]] * 1e15}]]"
+    puts "unary_cell_charge_worst_fc = [format %.4f [expr {[largest [dict values $cell_charges]] * 1e15}]]"
     puts "probe_pair_charge_fc = [format %.4f [expr {$probe_charge * 1e15}]]"
-    puts "unary_rise_fall_split_ps = [format %.2f [expr {$split * 1e12}]]"
-    set unary_delays [lmap pair [dict values $offsets] {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
-    set unary_asymmetry [lmap pair [dict values $offsets] {expr {[lindex $pair 0] - [lindex $pair 1]}}]
+    puts "probe_cell_charge_fc = [format %.4f [expr {[dict get $cell_charges $probe] * 1e15}]]"
+    set unary_delays [lmap pair [dict values $crossings] {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
+    set unary_asymmetry [lmap pair [dict values $crossings] {expr {[lindex $pair 0] - [lindex $pair 1]}}]
     puts "unary_skew_spread_ps = [format %.2f [expr {([tcl::mathfunc::max {*}$unary_delays] - [tcl::mathfunc::min {*}$unary_delays]) * 1e12}]]"
     puts "unary_rise_fall_spread_ps = [format %.2f [expr {([tcl::mathfunc::max {*}$unary_asymmetry] - [tcl::mathfunc::min {*}$unary_asymmetry]) * 1e12}]]"
-    set all_delays [lmap cell [dict keys $cells] {lindex [dict get $cells $cell] 1}]
-    puts "delay_spread_ps = [format %.2f [expr {([tcl::mathfunc::max {*}$all_delays] - [tcl::mathfunc::min {*}$all_delays]) * 1e12}]]"
-    dict for {part seconds} $parts { puts "cpu_${part}_s = $seconds" }
-    puts "cpu_ngspice_s = [format %.2f $cpu]"
 
     # the model
     set runner [file join $root model model_run.tcl]

@@ -44,16 +44,28 @@ def settled_levels(folder):
     return np.interp(times, time, vdiff)
 
 
-def level_error(levels_path, folder):
+def endpoint_line(levels_path):
+    """Zero level and LSB of the transistor levels' endpoint line, and the levels themselves."""
     transistor = read_table(levels_path, ["code", "vdiff"])
     if list(transistor["code"].astype(int)) != LEVEL_CODES or not np.all(transistor["code"] == np.round(transistor["code"])):
         raise InputError(f"{levels_path} does not hold the 32 codes round(255 k / 31) in order")
     lsb = (transistor["vdiff"][-1] - transistor["vdiff"][0]) / 255
     if not lsb > 0:
         raise InputError(f"{levels_path} does not rise from code 0 to code 255")
-    error = np.abs(settled_levels(folder) - transistor["vdiff"]) / lsb
+    return transistor["vdiff"][0], lsb, transistor["vdiff"]
+
+
+def level_error(levels_path, folder):
+    _, lsb, levels = endpoint_line(levels_path)
+    error = np.abs(settled_levels(folder) - levels) / lsb
     worst = int(np.argmax(error))
     return error[worst], LEVEL_CODES[worst]
+
+
+def offset_lsb(tone, levels_path):
+    """The record's mean output less the mean of its codes on the endpoint line, in LSB."""
+    zero, lsb, _ = endpoint_line(levels_path)
+    return (tone["mean_vdiff"] - zero) / lsb - tone["mean_code"]
 
 
 def figures(levels_path, folder):
@@ -63,9 +75,11 @@ def figures(levels_path, folder):
     print(f"model_err_lsb = {error:.4f}")
     print(f"model_err_code = {code}")
     print(f"sfdr_db = {tone['sfdr_db']:.2f}")
+    print(f"offset_lsb = {offset_lsb(tone, levels_path):.4f}")
     print(f"sfdr_ideal_db = {tone['sfdr_ideal_db']:.2f}")
     print(f"sfdr_spur_mhz = {tone['spur_mhz']:.3f}")
     print(f"sfdr_tone_db = {record['sfdr_db']:.2f}")
+    print(f"offset_tone_lsb = {offset_lsb(record, levels_path):.4f}")
     print(f"sfdr_tone_ideal_db = {record['sfdr_ideal_db']:.2f}")
     print(f"sfdr_tone_spur_mhz = {record['spur_mhz']:.3f}")
     return 0

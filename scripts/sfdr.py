@@ -112,6 +112,8 @@ def analyse(time, vdiff, clock, codes, record):
         "sfdr_ideal_db": ideal_db,
         "spur_mhz": spur / (record * period) / 1e6,
         "tone_mhz": fundamental / (record * period) / 1e6,
+        "mean_vdiff": float(np.mean(measured)),
+        "mean_code": float(np.mean(codes[first:])),
     }
 
 

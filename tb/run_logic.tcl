@@ -34,7 +34,7 @@ if {[catch {exec tclsh [file join $root model model_ideal.tcl] $range $params 2>
 # Every cycle from the fourth on is checked: three of reset, 256 codes, the random ones and three more.
 if {[catch {
     set text [sim::icarus $dir logic \
-        [list [dict get $options -rtl] [file join $root model gyra_model.sv] [file join $tb_dir gyra_dec_logic_tb.sv]] \
+        [list [dict get $options -rtl] [file join $root model gyra_model_pkg.sv] [file join $root model gyra_model.sv] [file join $tb_dir gyra_dec_logic_tb.sv]] \
         {} [list +params=$params +rng=$range +seed=$seed +random=$random]]
     set checks [sim::count $text logic_checks]
     if {$checks != 259 + $random} { error "the bench made $checks checks, not [expr {259 + $random}]" }

@@ -54,9 +54,9 @@ def write_parameters(name, cells=None, waves=(), **scalars):
     """A parameter file of ideal 4 mA cells, with some fields of some cells replaced."""
     settings = {"rng": 1, "vdda": 1.8, "rload": 50, "cload": 2e-12, "cout": 0, "step": 5e-12}
     settings.update(scalars)
-    lines = ["gyra_model_parameters 1"] + [f"{key} {value}" for key, value in settings.items()]
+    lines = ["gyra_model_parameters 2"] + [f"{key} {value}" for key, value in settings.items()]
     for cell in range(19):
-        fields = {"current": weight(cell) * LSB_CURRENT, "delay": 0.0, "g_on": 0.0, "c_on": 0.0,
+        fields = {"current": weight(cell) * LSB_CURRENT, "delay_rise": 0.0, "delay_fall": 0.0, "g_on": 0.0, "c_on": 0.0,
                   "g_off": 0.0, "c_off": 0.0, "c_sw": 0.0}
         fields.update((cells or {}).get(cell, {}))
         lines.append(f"cell {cell} {weight(cell)} " + " ".join(f"{value:.12e}" for value in fields.values()))
@@ -175,6 +175,17 @@ report("planted third harmonic at -60 dBc reads 60.0 dBc", status == 0 and abs(f
        f"exit {status}, {figures} {error}")
 report("planted third harmonic at its alias", abs(figures.get("sfdr_spur_mhz", 0) - 437 * 200 / 1024) < 0.01, f"{figures}")
 
+# offset figure: the planted tone moved up by 0.25 LSB of the ideal 4 mA levels
+shifted_run = os.path.join(SCRATCH, "run_shifted")
+shutil.copytree(planted_run, shifted_run)
+tone = np.loadtxt(os.path.join(shifted_run, "tone.dat"), skiprows=1)
+offset_before = figures.get("offset_lsb", np.nan)
+tone[:, 1] += 0.25 * 100 * LSB_CURRENT
+np.savetxt(os.path.join(shifted_run, "tone.dat"), tone, header="time vdiff clk", comments="", fmt="%.12e")
+status, figures, error = figures_of([sys.executable, FIGURES, ideal_levels, shifted_run])
+report("offset of a tone moved by 0.25 LSB", status == 0 and abs(figures.get("offset_lsb", 0) - offset_before - 0.25) < 1e-4,
+       f"exit {status}, offset {figures.get('offset_lsb')} against {offset_before} before {error}")
+
 # toggle charge: one cell between outputs held still by a 1 F load
 # Cell 0 joins IOUTP at the fall after code 1 is registered and leaves it three periods later. The
 # output it joins takes in C_SW times the voltage of the output it left minus its own, and the output
@@ -213,9 +224,30 @@ else:
     report("switching current into IOUTN", abs(moved_n - 2e-12 / 1e-6) < 2e-9, f"moved {moved_n:.6e} V, expected 2e-6 V")
     report("no record for the falling edge", abs(idle) < 1e-8, f"moved {idle:.3e} V")
 
+# rise/fall asymmetry: one unary cell that turns on later than it turns off
+# Each of its on/off pairs gives IOUTP I (D_RISE - D_FALL) less charge, so the 1024-sample tone's mean
+# output moves by that times its pairs in the record, over the record and the LSB current. Cell 4 (t0)
+# and cell 11 (t7) switch a different number of times, which catches a cell taken for another.
+ideal_offset = None
+status, figures, error = figures_of(["tclsh", RUNNER, ideal, ideal_levels, os.path.join(SCRATCH, "run_offset_ideal")])
+ideal_offset = figures.get("offset_lsb")
+report("ideal tone has no offset", status == 0 and ideal_offset is not None and abs(ideal_offset) < 2e-3,
+       f"exit {status}, offset {ideal_offset} {error}")
+tone, _ = tone_codes(1024, 487, 0.005)
+record = np.concatenate((tone[-1:], tone))
+for cell, rise, fall in ((11, 600e-12, 500e-12), (4, 400e-12, 550e-12)):
+    on = record // 16 > cell - 4
+    pairs = np.count_nonzero(on[1:] & ~on[:-1])
+    expected = 16 * (fall - rise) * pairs / (1024 * 5e-9)
+    parameters = write_parameters(f"asymmetry_{cell}", {cell: {"delay_rise": rise, "delay_fall": fall}})
+    status, figures, error = figures_of(["tclsh", RUNNER, parameters, ideal_levels, os.path.join(SCRATCH, f"run_asymmetry_{cell}")])
+    moved = figures.get("offset_lsb", np.nan) - (ideal_offset if ideal_offset is not None else np.nan)
+    report(f"cell {cell} rising {(rise - fall) * 1e12:+.0f} ps after it falls moves the tone by {expected:+.4f} LSB",
+           status == 0 and abs(moved - expected) < 0.02 * abs(expected), f"exit {status}, moved {moved:+.5f} LSB {error}")
+
 # delay: cell 0 switches 1.234 ns after its fall, so IOUTP crosses the middle of its step tau ln 2 later
 # The model's output changes at its own 5 ps steps, which the 2 ps rows read up to one step late.
-parameters = write_parameters("delay", {0: {"delay": 1.234e-9}})
+parameters = write_parameters("delay", {0: {"delay_rise": 1.234e-9, "delay_fall": 1.234e-9}})
 table, log = simulate("delay", parameters, [0, 0, 1, 1], row_ps=2)
 if table is None:
     report("cell delay", False, log)
@@ -280,11 +312,11 @@ for label, exact, scale, units in tones:
 # the same model under Icarus, which the logic bench uses, on a run with every mechanism
 # Both simulators run the same arithmetic, so the tables agree to the last printed digit or so.
 icarus = os.path.join(SCRATCH, "icarus.vvp")
-sources = [os.path.join(ROOT, "model", "gyra_model_tb.sv"), os.path.join(ROOT, "model", "gyra_model.sv"),
+sources = [os.path.join(ROOT, "model", "gyra_model_pkg.sv"), os.path.join(ROOT, "model", "gyra_model_tb.sv"), os.path.join(ROOT, "model", "gyra_model.sv"),
            os.path.join(ROOT, "rtl", "gyra_dec.sv")]
 compiled = subprocess.run(["iverilog", "-g2012", "-o", icarus] + sources, capture_output=True, text=True)
 wave = " ".join(f"{1e-4 * np.sin(index / 10):.6e}" for index in range(200))
-cells = {cell: {"delay": 4e-10 + cell * 1e-12, "g_on": 5e-6, "c_on": 20e-15, "g_off": 1e-7, "c_off": 5e-15,
+cells = {cell: {"delay_rise": 4e-10 + cell * 1e-12, "delay_fall": 4.1e-10 - cell * 1e-12, "g_on": 5e-6, "c_on": 20e-15, "g_off": 1e-7, "c_off": 5e-15,
                 "c_sw": 2e-15 * weight(cell) / 16} for cell in range(19)}
 parameters = write_parameters("mechanisms", cells, cout=0.3e-12, waves=[f"wave 5 rise p 2e-12 {wave}"])
 codes = [0, 255, 0, 17, 16, 15, 128, 127, 240, 3]
@@ -326,9 +358,11 @@ def refused(name, command, pattern):
 codes = os.path.join(SCRATCH, "range_0.codes")
 table = os.path.join(SCRATCH, "refused.dat")
 for case, pattern in (("model_no_header", "first line"), ("model_missing_cell", "cell 7 is missing"),
-                      ("model_repeated_cell", "cell 3 is given twice"), ("model_short_cell", "10 fields"),
+                      ("model_repeated_cell", "cell 3 is given twice"), ("model_short_cell", "11 fields"),
                       ("model_garbled_number", "not a number"), ("model_unknown_line", "unknown line"),
-                      ("model_missing_step", "'step' is missing"), ("model_bad_wave", "neither rise nor fall")):
+                      ("model_missing_step", "'step' is missing"), ("model_bad_wave", "neither rise nor fall"),
+                      ("model_old_format", "first line"), ("model_garbled_fall", "DELAY_FALL '7.1e-10x' is not a number"),
+                      ("model_negative_delay", "cell 9 has a negative delay")):
     refused(f"parameter file: {case[6:].replace('_', ' ')}",
             [BINARY, f"+params={os.path.join(CASES, case + '.par')}", f"+codes={codes}", f"+out={table}"], pattern)
 refused("no parameter file given", [BINARY, f"+codes={codes}", f"+out={table}"], "+params")

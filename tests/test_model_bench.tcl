@@ -109,13 +109,35 @@ check "delay of a falling step" {model_bench::step_delay [ramp -1e-3] 5e-12 -1e-
 check "delay with an early spike" {model_bench::step_delay [ramp 1e-3 1] 5e-12 1e-3} 200e-12 1e-15
 refuses "delay of a step of the other sign" {model_bench::step_delay [ramp -1e-3] 5e-12 1e-3} "*never crosses*"
 
-# wave: the ramp less an ideal step at 200 ps is a triangle of +-0.5 mA about it
+# wave: the ramp less an ideal step at 200 ps is a triangle of +-0.5 mA about it, and the sample at
+# the step takes half of it
 set residue [model_bench::step_residue [ramp 1e-3] 5e-12 1e-3 200e-12]
 check "wave just before the step" {lindex $residue 39} 0.475e-3 1e-12
-check "wave at the step" {lindex $residue 40} -0.5e-3 1e-12
+check "wave at the step" {lindex $residue 40} 0.0 1e-12
+check "wave just after the step" {lindex $residue 41} -0.475e-3 1e-12
 check "wave after the ramp" {lindex $residue end} 0.0 1e-12
 set residue [model_bench::step_residue [ramp -1e-3] 5e-12 -1e-3 200e-12]
 check "wave of a falling step, before it" {lindex $residue 39} -0.475e-3 1e-12
+
+# a step between samples: the residue's trapezoid is the wave's charge less the step's, 1 mA x 1.5 ps
+proc trapezoid {samples step} {
+    set total 0.0
+    foreach low [lrange $samples 0 end-1] high [lrange $samples 1 end] { set total [expr {$total + ($low + $high) * $step / 2.0}] }
+    return $total
+}
+check "residue charge of a step 1.5 ps early" {trapezoid [model_bench::step_residue [ramp 1e-3] 5e-12 1e-3 198.5e-12] 5e-12} -1.5e-15 1e-21
+check "residue charge of a step 3.5 ps late" {trapezoid [model_bench::step_residue [ramp 1e-3] 5e-12 1e-3 203.5e-12] 5e-12} 3.5e-15 1e-21
+
+# charge delay: IOUTP takes the ramp and IOUTN gives it up, so the differential step sits at 200 ps;
+# 2 fC more on IOUTP alone is 1 fC of differential charge, which moves a 1 mA step 1 ps earlier
+set up [ramp 1e-3]
+set down [lmap value $up {expr {1.2e-3 - $value}}]
+check "charge delay of a rising edge" {model_bench::charge_delay $up $down 5e-12 1e-3} 200e-12 1e-16
+check "charge delay of a falling edge" {model_bench::charge_delay $down $up 5e-12 -1e-3} 200e-12 1e-16
+set extra [lmap value $up {expr {$value + 2e-15 / 500e-12}}]
+lset extra 0 [lindex $up 0]
+check "charge delay with 2 fC more on IOUTP" {model_bench::charge_delay $extra $down 5e-12 1e-3} 199e-12 0.01e-12
+refuses "charge delay of the wrong sign" {model_bench::charge_delay $up $down 5e-12 -1e-3} "*outside its wave*"
 
 # capacitive correction: the output falls at 10 mV per ns into 1 pF, which draws 10 uA
 set times {}
@@ -240,14 +262,34 @@ for {set j 0} {$j <= 2000} {incr j} {
 set columns [measure::table [write_lines [file join $scratch gates.dat] $lines]]
 set saved_codes $model_bench::edge_codes
 set model_bench::edge_codes {}
-set offsets [model_bench::unary_offsets $columns 1.8 11]
-check "unary cell 4, rise offset" {lindex [dict get $offsets 4] 0} -35e-12 1e-15
-check "unary cell 4, fall offset" {lindex [dict get $offsets 4] 1} 35e-12 1e-15
-check "unary cell 18, rise offset" {lindex [dict get $offsets 18] 0} 35e-12 1e-15
-check "probe cell, no offset" {lindex [dict get $offsets 11] 1} 0.0 1e-15
+set crossings [model_bench::unary_crossings $columns 1.8]
+check "unary cell 4, rise" {lindex [dict get $crossings 4] 0} 322.5e-12 1e-15
+check "unary cell 4, fall" {lindex [dict get $crossings 4] 1} 302.5e-12 1e-15
+check "unary cell 18, rise" {lindex [dict get $crossings 18] 0} 392.5e-12 1e-15
+check "unary cell 18, fall" {lindex [dict get $crossings 18] 1} 232.5e-12 1e-15
 set model_bench::edge_codes {143}
-refuses "skew edges missing" {model_bench::unary_offsets $columns 1.8 11} "*skew edges need*"
+refuses "skew edges missing" {model_bench::unary_crossings $columns 1.8} "*skew edges need*"
 set model_bench::edge_codes $saved_codes
+
+# unary delays: the probe (cell 11) crosses at 357.5 and 267.5 ps, so a mean charge delay of 700 ps
+# puts the output 387.5 ps after the crossings, and every cell keeps its own rise-fall difference
+set delays [model_bench::unary_delays $crossings 11 700e-12]
+check "unary cell 4, rise delay" {lindex [dict get $delays 4] 0} 710e-12 1e-15
+check "unary cell 4, fall delay" {lindex [dict get $delays 4] 1} 690e-12 1e-15
+check "unary cell 18, rise delay" {lindex [dict get $delays 18] 0} 780e-12 1e-15
+check "probe, mean delay" {expr {([lindex [dict get $delays 11] 0] + [lindex [dict get $delays 11] 1]) / 2}} 700e-12 1e-15
+
+# on/off charges: cell 4 rises 20 ps after it falls and cell 18 150 ps, at 62.5 uA
+set currents [lrepeat 19 62.5e-6]
+set charges [model_bench::delay_charges $currents $delays]
+check "charge of cell 4" {dict get $charges 4} -1.25e-15 1e-21
+check "charge of cell 18" {dict get $charges 18} -10e-15 1e-21
+check "charge of cell 8" {dict get $charges 8} -3.75e-15 1e-21
+
+# worst charge, the largest magnitude first and last, with its sign
+check "worst charge, first" {model_bench::largest [dict values [model_bench::delay_charges [lrepeat 19 1e-4] [dict create 4 {20e-12 0} 5 {0 15e-12}]]]} -2e-15 1e-21
+check "worst charge, last" {model_bench::largest [dict values [model_bench::delay_charges [lrepeat 19 1e-4] [dict create 4 {0 15e-12} 5 {20e-12 0}]]]} -2e-15 1e-21
+check "worst charge, positive and last" {model_bench::largest [dict values [model_bench::delay_charges [lrepeat 19 1e-4] [dict create 4 {0 15e-12} 5 {0 25e-12}]]]} 2.5e-15 1e-21
 
 # shift on an even grid: the 100 to 300 ps ramp moved 12.5 ps later
 set moved [model_bench::shifted [ramp 1e-3] 5e-12 12.5e-12]
@@ -306,13 +348,14 @@ check "32 codes, k = 3" {lindex [model_bench::codes32] 3} 25 0
 # parameter file written and read back
 set cells [dict create]
 for {set cell 0} {$cell < 19} {incr cell} {
-    dict set cells $cell [list [lindex $ideal $cell] 0.45e-9 3e-7 11.5e-15 1e-7 1e-14 1.5e-15]
+    dict set cells $cell [list [lindex $ideal $cell] 0.45e-9 [expr {0.46e-9 + $cell * 1e-12}] 3e-7 11.5e-15 1e-7 1e-14 1.5e-15]
 }
 set good [file join $scratch good.par]
 model_bench::write_parameters $good 1 1.8 $cells [list [list 4 rise p {0 1e-6 -1e-6 0}] [list 4 fall n {0 2e-6}]]
 check "parameters read back, cells" {dict size [dict get [model_bench::read_parameters $good] cells]} 19 0
 check "parameters read back, waves" {dict get [model_bench::read_parameters $good] waves} 2 0
 check "parameters read back, current of cell 3" {lindex [dict get [model_bench::read_parameters $good] cells 3] 1} [lindex $ideal 3] 1e-12
+check "parameters read back, fall delay of cell 7" {lindex [dict get [model_bench::read_parameters $good] cells 7] 3} 0.467e-9 1e-15
 
 # garbled parameter files, each made from the good one
 set handle [open $good]
@@ -330,9 +373,12 @@ refuses "parameters with cell 2 twice" {
 } "*repeated*"
 refuses "parameters with a short cell line" {
     model_bench::read_parameters [variant short [lreplace $good_lines [lindex $cell_rows 0] [lindex $cell_rows 0] "cell 0 1 1e-6 1e-10"]]
-} "*10 fields*"
+} "*11 fields*"
+refuses "parameters with one delay, as the first format had" {
+    model_bench::read_parameters [variant one_delay [lreplace $good_lines [lindex $cell_rows 9] [lindex $cell_rows 9] "cell 9 16 2.5e-4 0.4e-9 1e-7 1e-14 1e-7 1e-14 1e-15"]]
+} "*11 fields*"
 refuses "parameters with a garbled number" {
-    model_bench::read_parameters [variant garbled [lreplace $good_lines [lindex $cell_rows 5] [lindex $cell_rows 5] "cell 5 16 2.5e-4 0.4e-9 1e-7 1e-14 1e-7 1e-14 nan"]]
+    model_bench::read_parameters [variant garbled [lreplace $good_lines [lindex $cell_rows 5] [lindex $cell_rows 5] "cell 5 16 2.5e-4 0.4e-9 nan 1e-7 1e-14 1e-7 1e-14 1e-15"]]
 } "*not a number*"
 refuses "parameters without vdda" {
     model_bench::read_parameters [variant novdda [lsearch -all -inline -not -regexp $good_lines {^vdda }]]
