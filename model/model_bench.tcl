@@ -38,9 +38,9 @@ namespace eval model_bench {
     variable start_code 112
     variable edge_codes {128 136 140 136 128 112}
 
-    # Two more edges flip every unary cell, t7 to t14 on and t0 to t6 off, then back. They give each
-    # unary driver's own SP/SN crossing, which places its copy of t7's wave, and the summed on/off
-    # charge of all 15 unary cells.
+    # Two more edges flip every unary cell, t7 to t14 on and t0 to t6 off, then back. Each unary
+    # driver crosses SP/SN once in each direction there, which gives its cell its own rise and fall
+    # delay, and the output gives the summed on/off charge of all 15 unary cells as a check.
     variable skew_cells {11 12 13 14 15 16 17 18}
 }
 
@@ -475,8 +475,9 @@ proc model_bench::unary_crossings {columns vddd} {
 # rise and fall delays of every unary cell
 # Each cell keeps its own rise-fall difference at SP/SN, and the latency from the crossings to the
 # output is the probe's mean, the same for both edges. The probe's own lone edges put its charge up
-# to 0.8 fC away from what its crossings give, so taking its rise and fall latencies apart would hand
-# that error to all 15 cells. Takes the probe's mean charge delay. Returns a dict of cell to {rise fall}.
+# to 0.8 fC away from what its crossings give, and that charge moved by 1.4 fC between gear and trap,
+# so taking its rise and fall latencies apart would hand that error to all 15 cells. Takes the
+# probe's mean charge delay. Returns a dict of cell to {rise fall}.
 proc model_bench::unary_delays {crossings probe probe_delay} {
     lassign [dict get $crossings $probe] probe_rise probe_fall
     set latency [expr {$probe_delay - ($probe_rise + $probe_fall) / 2.0}]

@@ -7,11 +7,11 @@ in it comes from the model bench, which simulates the netlist of the same corner
 
 ## Equations
 
-Each of the 19 cells k carries a current I_k, a delay D_k from CLK falling, a conductance and a
-capacitance (G_on, C_on) towards the output it is steered to and (G_off, C_off) towards the other one,
-a switch-node charge constant C_sw,k, and its recorded rising and falling transients. The decoder's
-outputs pass the driver latches while CLK is low, and a cell switches D_k after the edge that passes its
-new state. Each output x (IOUTP or IOUTN) is then a single node:
+Each of the 19 cells k carries a current I_k, a rising delay D_r,k and a falling delay D_f,k from CLK
+falling, a conductance and a capacitance (G_on, C_on) towards the output it is steered to and (G_off,
+C_off) towards the other one, a switch-node charge constant C_sw,k, and its recorded rising and falling
+transients. The decoder's outputs pass the driver latches while CLK is low, and a cell switches D_r,k or
+D_f,k after the edge that passes its new state. Each output x (IOUTP or IOUTN) is then a single node:
 
 | Quantity | Value |
 |---|---|
@@ -26,8 +26,22 @@ switches within a step contributes to each side for the part of the step that it
 resolves finer than the step. When it switches, the output that it joins takes the charge
 q = C_sw (V_left − V_joined) of its switch source node, which is what the zone-3 relation of the 130-nm
 DAC paper (section III) counts as the cell's distortion at high frequency. The recorded transient is the
-cell's output current on each side minus the ideal step at D_k, so it carries feedthrough and glitch,
-and it is replayed from the latch edge at every switch.
+cell's output current on each side minus the ideal step at its delay, so it carries feedthrough and
+glitch, and it is replayed from the latch edge at every switch.
+
+A cell whose rise comes later than its fall gives IOUTP less charge than the ideal step in every on/off
+pair, by q_k = I_k (D_f,k − D_r,k), and IOUTN as much more. Over a tone these charges add up to a
+differential offset, which is the DC bin of sfdr_db. In the 1024-sample tone the unary cell t7 turns on
+487 times, so t7 rising 100 ps after it falls moves the 4 mA tone by −0.152 LSB (a unary cell carries
+16 LSB of current, and the record lasts 5.12 us).
+
+The model's reader and its parameters are in the package gyra_model_pkg (model/gyra_model_pkg.sv), so
+the module itself holds only the cells, their latches and the two outputs.
+
+The parameter file begins with the line `gyra_model_parameters 2`. Each of the 19 cells has one line
+`cell K WEIGHT I DELAY_RISE DELAY_FALL G_ON C_ON G_OFF C_OFF C_SW` in SI units, and a wave line
+`wave K rise|fall p|n DT SAMPLES...` holds one recorded transient. A missing, repeated or short cell line,
+a word that is not a number, or a negative delay stops the model with the line it found.
 
 ## Parameters
 
@@ -40,13 +54,44 @@ draw. It writes model.par and levels.dat and then runs model/model_run.tcl.
 | I_k | DC sweep of the whole netlist that steers each cell alone to IOUTP (19 points) |
 | levels | the same sweep on the 32 codes round(255 k/31) |
 | G, C and C_sw | AC at 95 MHz into IOUTP through a 0 V source at code 0 and with one unary cell, the 8-LSB cell or the 4-LSB cell alone |
-| D_k and transients | a transient of eight conversion edges through the real drivers |
+| D_r,k, D_f,k and transients | a transient of eight conversion edges through the real drivers |
 
 The transient moves one unary cell (t7), the 8-LSB cell and the 4-LSB cell on and off by themselves,
-and then flips every unary cell and back, which gives each unary driver's own SP/SN crossing. Every
-unary cell gets t7's transient, shifted by its driver's mean offset. The rising and falling copies are
-split by the one offset that gives the fifteen copies the on/off charge that the flipping edges
-measured, because the copies' charge decides the DC bin of the tone (doc/failures/model-unary-wave-copies.md).
+and then flips every unary cell and back. In those two skew edges each unary cell rises once and falls
+once, which gives every unary driver its own SP/SN crossing in both directions. Each unary cell's rise
+and fall delay is its own crossing plus one latency, t7's mean charge delay in its lone edges less its
+mean crossing in the skew edges. The charge delay is where an ideal step carries the same
+differential charge as the recorded edge. Every unary cell then plays t7's recorded transient, moved
+to its own delays and taken against them, so the copies carry no on/off charge of their own. The binary
+cells keep their mean delay for both edges, and their recorded transients carry their rise-fall
+difference.
+
+We chose the crossing at SP = SN against a run in which every unary cell switches alone on and off on
+three draws at ss_cold, 1 mA (samples 7, 10 and 11, the model bench's own deck, header and extracted
+netlist with 30 lone edges added).
+Each cell's own on/off charge follows I_k times its fall crossing less its rise crossing:
+
+| Candidate for each cell's on/off charge | Sample 7 | Sample 10 | Sample 11 |
+|---|---|---|---|
+| own crossings in the skew edges (taken) | 0.71 fC rms, mean +0.07 | 0.51 fC rms, mean −0.02 | 0.66 fC rms, mean +0.18 |
+| t7's lone charge moved by crossing differences | 0.72 fC rms, mean −0.16 | | 1.01 fC rms, mean +0.79 |
+| one shared charge from the skew edges' sum | 1.77 fC rms | | 1.19 fC rms |
+
+The charges themselves span 4.4 to 5.4 fC over the fifteen cells, and the correlation with the crossings
+is 0.85 to 0.93 with a slope of 1.06 to 1.11. A crossing weighted over a steering band of SP − SN (tanh
+widths of 25 to 200 mV) or read from a cubic through the time points did not do better (0.65 to 0.79 fC
+rms). t7's own lone edges put its charge 0.07 and 0.76 fC away from what its crossings give on samples
+7 and 11, which is why only its mean latency is used. The residual of about 0.6 fC rms is not in SP − SN.
+On sample 10 it follows the difference between the rise and the fall in how far the higher of SP and
+SN dips (correlation 0.63), which points at the switch source node, but gates.dat holds only SP − SN.
+
+The bench prints unary_pair_charge_fc (the skew edges' summed charge over 15) beside
+unary_cell_charge_fc (the mean of the cells' own charges) and probe_pair_charge_fc (t7's lone charge)
+beside probe_cell_charge_fc (t7's charge from its crossings), so every run shows how well the crossings
+hold. Note that the skew sum is not what the tone sees either: it moves with the number of cells that
+switch together (sample 7: −0.70 fC a cell in the skew edges, −0.46 fC alone, −0.39 fC from the
+crossings).
+
 The 2-LSB and 1-LSB cells are plain steps at the 4-LSB cell's delay, without admittance or transient,
 because they measured below 0.25 fF and within 18 ps of it. On the same run that approximation moved the
 1 mA tone by 0.75 dB and the 4 mA tone by less than 0.2 dB.
@@ -59,7 +104,10 @@ from the transistor levels in LSB of their endpoint line. sfdr_db comes from a 1
 of 487 cycles (95.1 MHz), round(127.5 + 127.5 sin(2π(487n + 0.005)/1024)), whose own last 16 codes run
 first so that the record starts in its steady state. The phase of 0.005 only parts the two rounding ties
 of the zero-phase tone, and the ideal model reads 62.35 dBc on it. sfdr_tone_db is the same analysis on
-the record of `make tone`. Both use scripts/sfdr.py, which counts DC as a spur.
+the record of `make tone`. Both use scripts/sfdr.py, which counts DC as a spur. offset_lsb and
+offset_tone_lsb are the record's mean differential output less the mean of its codes on the transistor
+levels' endpoint line, in LSB of that line. A DC bin that limits sfdr_db follows from it, because the
+hold leaves 85.1 LSB of fundamental: 0.20 LSB of offset gives 49.6 dBc.
 
 ## Rows
 
@@ -75,10 +123,36 @@ sample, 4 mA first.
 | model_error, 1 mA | 0.0018 to 0.0010 | 0.0018 to 0.0010 | 0.0017 to 0.0011 | 0.0027 to 0.0012 |
 
 Both rows are met everywhere, and the stretch row misses twice (ss_cold, sample 1, in both ranges).
-Sample 1 is the weakest at every corner, and its largest spur is the DC bin. No transistor-level tone
-has been run with that sample, so we do not know yet whether the transistors share the offset or whether
-it comes from the split of the unary transients described under Parameters. The rows run outside CI, so they stand
-on the pending list with these figures.
+Sample 1 is the weakest at every corner, and its largest spur is the DC bin. The rows run outside CI, so
+they stand on the pending list with these figures.
+
+## Switching offset over 20 draws
+
+The drivers' rise-fall mismatch sets each unary cell's on/off charge, and the sum over a tone is the
+switching offset. We ran the model bench at ss_cold in the 1 mA range over 20 fixed-seed samples
+(`signoff sim benches/model/gyra_model.toml model --corner ss_cold --at rng=0 --samples 20`, extracted
+core, schematic bias and drivers), once with the shared split of the commit before the per-cell delays
+and once with each cell's own delays:
+
+| Model, ss_cold, 1 mA, 20 samples | Shared on/off charge | Own rise and fall delays |
+|---|---|---|
+| sfdr_db, worst (sample) | 48.96 dBc (7) | 50.08 dBc (10) |
+| sfdr_db, median | 59.65 dBc | 58.24 dBc |
+| samples below 54 dBc | 4 (1, 7, 8, 10) | 4 (1, 7, 8, 10) |
+| samples whose largest spur is DC | 12 | 13 |
+
+Two of these draws have a transistor-level tone on the same draw, which the model must meet within 3 dB:
+
+| Draw | Transistors | Shared on/off charge | Own rise and fall delays |
+|---|---|---|---|
+| sample 7 | 49.68 dBc, 0.20 LSB | 48.96 dBc | 53.13 dBc, −0.133 LSB |
+| sample 11 | 54.59 dBc, 0.11 LSB | 62.53 dBc | 54.76 dBc, +0.111 LSB |
+
+Sample 11 now agrees, and sample 7 does not. Its cells' own lone charges give 0.11 LSB of offset over
+the tone, about what the model gives, so the missing part appears only in the tone. The skew edges show
+the same kind of excess on that draw (−0.70 fC a cell against −0.46 fC alone), so we believe that the
+charge of a cell depends on how many drivers switch with it. The model does not hold that yet, and
+the 54 dBc yield stays at 16 of 20 draws.
 
 ## The model against the transistors
 

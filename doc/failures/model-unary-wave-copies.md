@@ -17,3 +17,15 @@ gives the 15 copies that measured charge. At tt the model reads 56.3 to 62.5 dBc
 62.4 dBc at 4 mA over the four samples, and on the record of `make tone` without mismatch it agrees with
 the transistors within 0.3 dB in both ranges. Sample 1 stays the weakest at every corner (50.9 dBc at
 ss_cold, 1 mA), so the split is still an estimate where the drivers' offsets are large.
+
+The shared split was still wrong on single draws, because the fifteen cells do not share one charge.
+On sample 11 at ss_cold, 1 mA, the transistor tone read 54.59 dBc with 0.11 LSB of offset and the model
+62.53 dBc without any. A run in which every unary cell switches alone on three draws showed each cell's
+own on/off charge spanning 4.4 to 5.4 fC and following its driver's SP/SN crossings in the skew edges
+(0.5 to 0.7 fC rms), while the shared split missed it by 1.2 to 1.8 fC rms. The first per-cell version
+went wrong because it took the rise-fall latency from t7's lone edges and the crossings from the skew
+edges, so t7's own residual (up to 0.76 fC) went into every copy. Each unary cell now has its own rise
+and fall delay from its own crossings, with t7's mean latency for both edges, and the copies of t7's
+transient carry no charge of their own. Sample 11 now reads 54.76 dBc with 0.111 LSB of offset. Sample 7
+reads 53.13 dBc against 49.68 dBc from the transistors, because the cells' lone charges give only 0.11 of
+its 0.20 LSB. The rest appears only when many cells switch together, which the model does not hold yet.
