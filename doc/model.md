@@ -137,7 +137,7 @@ and once with each cell's own delays:
 | Model, ss_cold, 1 mA, 20 samples | Shared on/off charge | Own rise and fall delays |
 |---|---|---|
 | sfdr_db, worst (sample) | 48.96 dBc (7) | 50.08 dBc (10) |
-| sfdr_db, median | 59.65 dBc | 58.24 dBc |
+| sfdr_db, median | 59.65 dBc | 58.29 dBc |
 | samples below 54 dBc | 4 (1, 7, 8, 10) | 4 (1, 7, 8, 10) |
 | samples whose largest spur is DC | 12 | 13 |
 
@@ -148,11 +148,11 @@ Two of these draws have a transistor-level tone on the same draw, which the mode
 | sample 7 | 49.68 dBc, 0.20 LSB | 48.96 dBc | 53.13 dBc, −0.133 LSB |
 | sample 11 | 54.59 dBc, 0.11 LSB | 62.53 dBc | 54.76 dBc, +0.111 LSB |
 
-Sample 11 now agrees, and sample 7 does not. Its cells' own lone charges give 0.11 LSB of offset over
-the tone, about what the model gives, so the missing part appears only in the tone. The skew edges show
-the same kind of excess on that draw (−0.70 fC a cell against −0.46 fC alone), so we believe that the
-charge of a cell depends on how many drivers switch with it. The model does not hold that yet, and
-the 54 dBc yield stays at 16 of 20 draws.
+Sample 11 now agrees, and sample 7 does not. On sample 7 the cells' own lone charges give only 0.11 LSB
+of the transistors' 0.20 LSB over the tone, so the rest does not come from any one cell switching alone.
+The skew edges show an excess of the same sign on that draw (−0.70 fC a cell against −0.46 fC alone),
+which points at a charge that depends on how many drivers switch together. The model does not hold that
+yet, and the 54 dBc yield stays at 16 of 20 draws.
 
 ## The model against the transistors
 
