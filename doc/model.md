@@ -111,20 +111,23 @@ hold leaves 85.1 LSB of fundamental: 0.20 LSB of offset gives 49.6 dBc.
 
 ## Rows
 
-`make model_rows` on commit 1082fc1 ran the model bench at every corner in both ranges with the four
-fixed-seed samples of the rows (32 runs, 92 CPU-s each on average). Each cell gives the worst and the best
-sample, 4 mA first.
+`make model_rows` ran the model bench at every corner in both ranges with the four fixed-seed samples of
+the rows (32 runs, 92 CPU-s each on average on commit 1082fc1). The table is the same 32 runs on commit
+aeda45e, with each unary cell's own rise and fall delays (`signoff sim benches/model/gyra_model.toml model
+--corner tt,ss_cold,ss_hot,ff_split --at rng=0,1`). Each cell gives the worst and the best sample, 4 mA
+first.
 
 | Figure (limit) | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
-| sfdr, 4 mA (at least 50 dBc, stretch 54) | 60.39 to 62.40 | 53.66 to 62.40 | 57.43 to 62.33 | 61.10 to 62.41 |
-| sfdr, 1 mA | 56.27 to 62.47 | 50.90 to 62.47 | 54.77 to 62.46 | 59.96 to 62.48 |
+| sfdr, 4 mA (at least 50 dBc, stretch 54) | 58.56 to 62.39 | 52.12 to 62.32 | 56.32 to 62.36 | 62.26 to 62.41 |
+| sfdr, 1 mA | 56.06 to 62.46 | 51.28 to 60.97 | 55.99 to 62.43 | 61.85 to 62.48 |
 | model_error, 4 mA (at most 0.2 LSB) | 0.0102 to 0.0036 | 0.0035 to 0.0006 | 0.0077 to 0.0054 | 0.0249 to 0.0143 |
 | model_error, 1 mA | 0.0018 to 0.0010 | 0.0018 to 0.0010 | 0.0017 to 0.0011 | 0.0027 to 0.0012 |
 
 Both rows are met everywhere, and the stretch row misses twice (ss_cold, sample 1, in both ranges).
-Sample 1 is the weakest at every corner, and its largest spur is the DC bin. The rows run outside CI, so
-they stand on the pending list with these figures.
+Sample 1 is the weakest at every corner, and its largest spur is the DC bin (offset_lsb −0.047 to
+−0.165). The rows run outside CI, so they stand on the pending list with these figures. The model's
+planted fault (the SN pull-up at L = 1.5 um) still reads 25.21 dBc at tt in the 4 mA range.
 
 ## Switching offset over 20 draws
 
