@@ -168,7 +168,10 @@ commit ab5b200). Run on commit 1082fc1:
 | 1 mA | 59.26 dBc | 59.53 dBc | −0.27 dB |
 | 4 mA | 60.06 dBc | 59.82 dBc | +0.24 dB |
 
-Both agree within the 3 dB that the model must hold. The model's tests are in tests/test_model.py. One of
+Both agree within the 3 dB that the model must hold. With each cell's own delays (commit aeda45e, the
+model bench at tt without mismatch, `signoff sim benches/model/gyra_model.toml model --corner tt --at
+rng=0,1 --samples 0`) the model reads 59.27 and 60.06 dBc on the same record, because without mismatch
+the drivers cross alike. The model's tests are in tests/test_model.py. One of
 them stays as a listed miss. For the full 8-bit tone the model's third harmonic of the switch charge
 reads −49.3 dBc against −52.1 dBc from the paper's relation, because the relation counts cells that each
 switch once per code step, and in 4-4 segmentation the binary cells toggle at every carry. The unary
