@@ -67,6 +67,7 @@ let vn = v(ioutn)
 wrdata dc.dat select code ip in vp vn
 echo "part dc"
 rusage cputime
+rusage totiter
 
 * AC at 95 MHz on IOUTP, at code 0 and with one cell of each measured type alone
 foreach selection @AC_SELECTIONS@
@@ -80,6 +81,7 @@ foreach selection @AC_SELECTIONS@
 end
 echo "part ac"
 rusage cputime
+rusage totiter
 
 * transient of the drivers with their cells
 * Device bypass is off here, because on this run it moved a unary cell's switching charge by 1.8 fC.
@@ -98,5 +100,6 @@ wrdata tran.dat clk ip in vp vn
 @GATE_TABLE@
 echo "part tran"
 rusage cputime
+rusage totiter traniter tranpoints accept rejected
 .endc
 .end
