@@ -58,6 +58,7 @@ set wr_vecnames
 unset ngbehavior
 source $ROOT/benches/include/plain_dc.cmd
 dc vcode 0 255 1
+rusage totiter
 let vdiff = v(ioutn) - v(ioutp)
 let code = v(code)
 wrdata inl.dat code vdiff

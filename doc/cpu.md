@@ -173,6 +173,14 @@ of time points and iterations are the better guide.
 | psrr with KLU and a 10 Gohm shunt on every node | 13.2 s | 0.12 dB, not taken |
 | zout as it stood | 13.7 s | |
 | zout with KLU | 11.9 s | none in the printed figures (taken) |
+| inl with the guesses on VBN and VBC only, tt, 1 mA, extracted core (the run of commit d2e01df, both decks side by side) | 28.5 s against 35.7 s, 4605 iterations against 5099 | 9e-5 LSB (taken) |
+| the same at ss_cold, 4 mA | 88.1 s against 81.0 s, 15403 iterations against 15408 | none |
+| the same, set of 12 (tt and ss_cold, both ranges, nominal and samples 1 and 2, one run at a time, the old deck on a busier machine) | 523 s against 628 s in all | 0.0039 LSB on a level, 0.0019 LSB on inl_lsb (taken) |
+| inl, codes 0 to 47 in half steps, gates halfway at the half codes, tt, 1 mA | 1224 iterations against 1069 | 9e-5 LSB |
+| the same at ss_cold, 4 mA | 1929 iterations against 3523 | 2e-4 LSB |
+| the whole sweep in half steps, set of 12 | 75282 iterations against 78204, 565 s against 573 s | 4e-5 LSB on inl_lsb, not taken |
+| inl, codes 0 to 47 at ss_cold, 4 mA, with a 1 Gohm shunt | 3351 iterations against 3523 | 0.029 LSB, not taken |
+| the same with abstol = 1e-11, or with bypass off | 3523 and 3544 iterations | none, not taken |
 
 The INL sweep needed about 27 Newton iterations per code. It now drives the switch gates straight from
 the code, because at DC every driver holds SP and SN on its rails, and leaves the drivers and their input
@@ -185,6 +193,17 @@ the 20 samples in the CI run below is 0.116 and 0.217 LSB (4 and 1 mA) against 0
 sign-off run of commit 5dd5108. These are new draws of the same statistics, not a numerical error, and
 every one of them stays far inside the 0.8 LSB limit and the 0.5 LSB stretch. A PSRR run spends about 8 s reading and expanding the netlist and 5 s
 in its two operating points and AC sweeps.
+
+The INL sweep's first code fell back to gmin stepping, and its 29 starting guesses made every load of
+that operating point dear (model-bench-cpu failure note). With the guesses on
+VBN and VBC alone the first code converges directly in the 1 mA range. The sweep itself does continue
+from code to code: holding every code for two points, so that ngspice's predictor starts each new code
+from the last solution, took 5626 iterations for the 512 points against 5099 for 256. At ss_cold in the
+4 mA range a code takes about 60 iterations against 18 at tt in the 1 mA range in two of the three draws
+(15403 and 14247 iterations against 4400 to 5900 for the other ten runs of the set), and those runs take
+about 100 s against 35 s on a busy machine. Stepping the gates in two halves, with every changing gate
+halfway at the half code, brings them to 6713 and 7090 iterations but costs 17 to 40 % in every other
+run, so over the set it saves under 4 % and was not taken. The INL deck now prints its iteration count.
 
 ## Decoder alignment check
 
@@ -201,6 +220,59 @@ about 8 s to load, 12 to 22 s for its 51 DC points at about 25 Newton iterations
 AC operating points, 48 to 56 s for a transient of eight conversion edges, and 5 to 8 s for the model
 runner (tt, both ranges, two samples). At 92 CPU-s a run on average its 32 runs take 49 CPU-minutes, and
 the planted fault that reruns them doubles that, against the 13 and 16 CPU-minutes of the plan. The
-bench therefore runs outside CI (model-bench-cpu failure note). The settings that we measured on it,
-each against the slower one on the same run, are in that note. The DC points cost as much as if each
-started afresh, and the INL sweep shows the same count, so that is where the next cut lies for both.
+bench therefore runs outside CI (model-bench-cpu failure note).
+
+### Where a model run spends its time
+
+We reran the deck of one model run of commit d2e01df (tt, 1 mA, sample 1, extracted core) by hand, with
+ngspice's `rusage` after every part and under `perf` for the operating points. The machine was busy, so
+the seconds read high, and the counts are the better guide.
+
+| Part | Iterations | CPU | Where it goes |
+|---|---|---|---|
+| loading | | 11.7 s | expanding the kit's subcircuits and parameters (345074 deck lines, 10258 equations) |
+| DC, 51 points | 1648 | 23.0 s | about 30 iterations a point, 75 % of it in device loads |
+| AC, four operating points | 267 | 15.7 s | 80 % in ngspice's nodeset code, then one gmin stepping |
+| transient, 40.9 ns | 2925 | 43.2 s | 648 points accepted and 131 rejected, 76 % in device loads |
+| model runner | | 8 s | the tone run (4.1 s), the record run (1.2 s) and the figure script (2.4 s) |
+
+A transient time point takes 3.8 iterations at about 12 ms, because every one of the core's 1288 devices
+and the drivers' 570 is loaded at every iteration with bypass off. Per 5 ns cycle the run takes about 77
+points: about 18 on the CLK rise, where every driver's clock buffer and latch moves, 10 to 14 on the DIN
+ramps, 6 to 8 in the quiet stretch before CLK falls, and 35 on the falling edge and its wave. The 200 ps
+maximum step limits only the quiet stretches, and the rejected points are all truncation-error rejections
+(itl4 = 30 left the counts exactly as they were).
+
+### Settings compared on the model bench
+
+Each row was measured against the slower setting on the same runs. "Set of 8" is `signoff sim
+benches/model/gyra_model.toml model --corner tt,ss_cold --at rng=0,1 --samples 2 -j 2` on the extracted
+core with the bias and drivers from their schematics. CPU is the sum over the set's 8 runs, which
+shared the machine with other simulations, so it moves with the load as well. The transient, whose work
+these settings hardly change, is the yardstick.
+
+| Setting | Runs | DC / AC / transient / whole ngspice CPU | Largest move |
+|---|---|---|---|
+| deck as it stood (commit d2e01df) | set of 8 | 234 / 164 / 489 / 984 s | reference |
+| guesses on VBN and VBC only (taken) | set of 8 | 127 / 70 / 388 / 661 s | sfdr_db 0, model_err_lsb 0.0001 LSB, probe_pair_charge_fc 0.057 fC, unary_pair_charge_fc 0.0006 fC |
+| the same, switch gates held at their rails during the sweep | set of 8 | 245 / 72 / 415 / 823 s | sfdr_db 0.01 dB, model_err_lsb 0.0001 LSB, no charge. At ss_cold in the 4 mA range the sweep took 7201 and 7805 iterations (72.5 and 87.8 s against 8.6 and 18.5 s), not taken |
+| 400 ps maximum step in the transient | tt, 1 mA, sample 1 | 2800 iterations against 2925 | sfdr_db 0.16 dB, probe_pair_charge_fc 0.032 fC, not taken |
+| 1 ns maximum step in the transient | tt, 1 mA, sample 1 | 2786 iterations against 2925 | sfdr_db 0.22 dB, probe_pair_charge_fc 0.043 fC, not taken |
+| itl4 = 30 in the transient | tt, 1 mA, sample 1 | 2925 iterations, the same | none, not taken |
+| kit buffers from a two-cell copy of the cell library | tt, 1 mA, sample 1 | 12.5 s of loading against 12.0 s with the whole library | none, not taken |
+
+The starting guesses and the holds are explained in the model-bench-cpu failure note. Each nodeset costs
+a pass over every equation on every load of an operating point's first phase, and the 27 guesses on the
+bias's inner nodes and the cells' tails helped no operating point. A latch that flips between two DC
+points costs about eight iterations, but holding the gates instead made the sweep at ss_cold in the 4 mA
+range four to five times slower. A longer maximum step saves under 5 % of the transient and moves the
+tone by up to 0.22 dB on one run, so we kept 200 ps. Against the transient as the yardstick of the
+machine's load (0.79 between the first two sets), the guesses took the DC part to about 0.69 and the AC
+part to about 0.54 of what they were, which puts a quiet run at about 78 CPU-s against 92.
+
+More than half of a run is now the transient, and its time points are set by the truncation error that
+the switching charge needs (chgtol, trap and device bypass were refused earlier on that ground). About
+40 % of them fall on the CLK rise and the DIN ramps, where only the drivers move. Some draws also need
+gmin stepping in every AC operating point (sample 2 in the 1 mA range, at tt and ss_cold), which costs
+about 170 iterations each. The model runner's tone run steps the model at 2 ps over 1024 samples and
+writes 8 MB of text, which is most of its time.

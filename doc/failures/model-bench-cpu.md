@@ -19,5 +19,41 @@ tone by 2.2 dB against a run at reltol = 1e-4, and trap rang by 0.3 µA in the w
 taken. Even at its floor (load, DC, AC and the model runner alone take about 33 s) the bench does not fit
 25 s, and its 32 runs would add about 50 CPU-minutes to a CI run that already takes about 85 minutes on
 2 cores. The model bench and its fault are therefore configured in benches/model/gyra_model.toml and run
-by `make model_rows` and `make model_fault`, outside CI, and the rows stand on the pending list. The DC
-restart is the next thing to fix, because the INL bench has the same cost per point.
+by `make model_rows` and `make model_fault`, outside CI, and the rows stand on the pending list.
+
+## The DC and operating-point cost
+
+The DC sweep did continue from point to point. Doubling every point, so that ngspice's device predictor
+starts each new code from the last solution instead of extrapolating, left the INL sweep's count where it
+was (5626 iterations for 512 points against 5099 for 256). Two other causes made up the cost.
+
+The 29 starting guesses of benches/include/nodeset.inc were the larger one. While an operating point is in
+its first phase, ngspice clears each guessed node's matrix row on every load by looking up every one of
+the netlist's 10258 equations, so a load cost about 65 ms instead of 12 ms, and a profile of the model
+deck put 80 % of each operating point's time there. With all 29 guesses, and with none, the first code
+of the INL sweep at tt in the 1 mA range spent its 100 direct iterations and fell back to gmin stepping
+(266 iterations, 9.2 s on a busy machine). With the guesses on VBN and VBC alone it converges directly in
+34 iterations and 0.4 s. The other 27 helped no operating point in either bench.
+
+The drivers' latches were the other one. A latch that flips between two points costs the sweep about
+eight iterations, so the model bench's sweep took 30 a point against the INL sweep's 18. We tried holding
+DIN low during the sweep and each switch gate at its selected rail through 1 mohm, with the holds opened
+and DIN handed back to the selector before the AC runs. At tt in the 1 mA range (sample 1) that took the
+sweep from 1561 to 1132 iterations, with the cell currents within 1.1e-10 A (3e-5 LSB) and every AC
+admittance within 1e-8. At ss_cold in the 4 mA range, though, the sweep then took 7201 and 7805
+iterations (72.5 and 87.8 s against 8.6 and 18.5 s), so the holds were not taken. The INL sweep, whose
+gates step from rail to rail in the same way, has the same trouble there: at ss_cold in the 4 mA range it
+takes about 60 iterations a code in two of the three draws we ran, against 18 at tt in the 1 mA range
+(CPU note).
+
+| Model run of commit d2e01df, tt, 1 mA, sample 1 | DC iterations | AC iterations | Transient iterations |
+|---|---|---|---|
+| 29 guesses | 1648 | 267 (gmin stepping once) | 2925, 648 points accepted, 131 rejected |
+| guesses on VBN and VBC (taken) | 1561 | 310 (gmin stepping once) | |
+| the same, switch gates held during the sweep | 1132 | 200 | |
+
+## What is left
+
+With the two guesses a run takes about 78 CPU-s on a quiet machine (estimated in the CPU note), against 92 before and the 45 CPU-s that CI needs. The transient is now more than half of a run,
+and its time points are set by the truncation error that the switching charge needs (CPU note). The
+bench therefore still runs outside CI. Its rows join CI once a run fits about 45 CPU-s.
