@@ -255,15 +255,17 @@ these settings hardly change, is the yardstick.
 |---|---|---|---|
 | deck as it stood (commit d2e01df) | set of 8 | 234 / 164 / 489 / 984 s | reference |
 | guesses on VBN and VBC only (taken) | set of 8 | 127 / 70 / 388 / 661 s | sfdr_db 0, model_err_lsb 0.0001 LSB, probe_pair_charge_fc 0.057 fC, unary_pair_charge_fc 0.0006 fC |
-| the same, switch gates held at their rails during the sweep | set of 8 | 245 / 72 / 415 / 823 s | sfdr_db 0.01 dB, model_err_lsb 0.0001 LSB, no charge. At ss_cold in the 4 mA range the sweep took 7201 and 7805 iterations (72.5 and 87.8 s against 8.6 and 18.5 s), not taken |
+| guesses on the bias's ten nodes, the cells' tails left out | set of 8 | 151 / 100 / 389 / 718 s | sfdr_db 0, model_err_lsb 0.0001 LSB, probe_pair_charge_fc 0.061 fC against the row above, not taken |
+| guesses on VBN and VBC, switch gates held at their rails during the sweep | set of 8 | 245 / 72 / 415 / 823 s | sfdr_db 0.01 dB, model_err_lsb 0.0001 LSB, no charge. At ss_cold in the 4 mA range the sweep took 7201 and 7805 iterations (72.5 and 87.8 s against 8.6 and 18.5 s), not taken |
 | 400 ps maximum step in the transient | tt, 1 mA, sample 1 | 2800 iterations against 2925 | sfdr_db 0.16 dB, probe_pair_charge_fc 0.032 fC, not taken |
 | 1 ns maximum step in the transient | tt, 1 mA, sample 1 | 2786 iterations against 2925 | sfdr_db 0.22 dB, probe_pair_charge_fc 0.043 fC, not taken |
 | itl4 = 30 in the transient | tt, 1 mA, sample 1 | 2925 iterations, the same | none, not taken |
 | kit buffers from a two-cell copy of the cell library | tt, 1 mA, sample 1 | 12.5 s of loading against 12.0 s with the whole library | none, not taken |
 
 The starting guesses and the holds are explained in the model-bench-cpu failure note. Each nodeset costs
-a pass over every equation on every load of an operating point's first phase, and the 27 guesses on the
-bias's inner nodes and the cells' tails helped no operating point. A latch that flips between two DC
+a pass over every equation on every load of an operating point's first phase. The 19 guesses on the
+cells' tails sent operating points to gmin stepping, and the eight on the bias's inner nodes moved that
+trouble from some draws to others without a net gain. A latch that flips between two DC
 points costs about eight iterations, but holding the gates instead made the sweep at ss_cold in the 4 mA
 range four to five times slower. A longer maximum step saves under 5 % of the transient and moves the
 tone by up to 0.22 dB on one run, so we kept 200 ps. Against the transient as the yardstick of the

@@ -33,7 +33,10 @@ the netlist's 10258 equations, so a load cost about 65 ms instead of 12 ms, and 
 deck put 80 % of each operating point's time there. With all 29 guesses, and with none, the first code
 of the INL sweep at tt in the 1 mA range spent its 100 direct iterations and fell back to gmin stepping
 (266 iterations, 9.2 s on a busy machine). With the guesses on VBN and VBC alone it converges directly in
-34 iterations and 0.4 s. The other 27 helped no operating point in either bench.
+34 iterations and 0.4 s. Keeping the eight guesses on the bias's inner nodes as well (the 19 on the
+cells' tails left out) let some draws of the model bench converge directly where they had needed gmin
+stepping, and sent others the other way, so the set of eight model runs took 718 CPU-s against 661 and
+we kept the two.
 
 The drivers' latches were the other one. A latch that flips between two points costs the sweep about
 eight iterations, so the model bench's sweep took 30 a point against the INL sweep's 18. We tried holding
