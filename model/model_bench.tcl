@@ -97,7 +97,11 @@ proc model_bench::edge_sets {} {
 # which is zero at DC and carries the transient's edges with 100 ps ramps.
 proc model_bench::din_include {tdec} {
     variable start_code
-    variable edge_codes
+    return [din_lines $tdec $start_code [edge_sets]]
+}
+
+# DIN sources for a start code and the cell sets after each edge
+proc model_bench::din_lines {tdec start_code sets} {
     variable period
     variable first_clock
     set lines {}
@@ -113,7 +117,7 @@ proc model_bench::din_include {tdec} {
         set level [expr {[lsearch -exact [cells_on $start_code] $cell] >= 0 ? 1 : 0}]
         set points [list 0 [expr {$level ? "{vddd}" : 0}]]
         set count 0
-        foreach on [edge_sets] {
+        foreach on $sets {
             set next [expr {[lsearch -exact $on $cell] >= 0 ? 1 : 0}]
             if {$next != $level} {
                 set start [expr {$first_clock + $count * $period + 50e-12 + $tdec * 1e-9}]

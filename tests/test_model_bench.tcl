@@ -415,5 +415,37 @@ if {$status && [string match "*Error:*SIGNOFF_*not set*" $output]} {
     incr failed
 }
 
+# yield runs: the worst draw and the distribution
+source [file join $root model model_yield.tcl]
+proc yield_folder {name runs} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    foreach {run sfdr offset} $runs {
+        file mkdir [file join $folder $run]
+        set lines [list "unary_current_ua = 62.3"]
+        if {$sfdr ne ""} { lappend lines "sfdr_db = $sfdr" }
+        if {$offset ne ""} { lappend lines "offset_lsb = $offset" }
+        write_lines [file join $folder $run command.log] $lines
+    }
+    return $folder
+}
+set folder [yield_folder yield_low_first {tt_rng_0.0_sample_1 49.50 0.21 tt_rng_0.0_sample_2 58.25 -0.02 ss_cold_rng_1.0_sample_1 55.00 0.05}]
+check "worst draw, lowest first" {lindex [model_draw::worst_run $folder] 1} 49.50 1e-9
+check "worst draw's folder, lowest first" {string match *tt_rng_0.0_sample_1 [lindex [model_draw::worst_run $folder] 0]} 1 0
+set folder [yield_folder yield_low_last {tt_rng_0.0_sample_1 58.25 -0.02 tt_rng_0.0_sample_2 55.00 0.05 ss_cold_rng_1.0_sample_3 49.50 -0.21}]
+check "worst draw, lowest last" {lindex [model_draw::worst_run $folder] 1} 49.50 1e-9
+check "worst draw's folder, lowest last" {string match *ss_cold_rng_1.0_sample_3 [lindex [model_draw::worst_run $folder] 0]} 1 0
+set groups [model_yield::collect $folder]
+check "yield groups by corner and range" {dict size $groups} 2 0
+check "yield keeps every run of a group" {llength [dict get $groups {tt 0}]} 2 0
+check "yield keeps the offset's sign" {lindex [dict get $groups {ss_cold 1}] 0 2} -0.21 1e-9
+check "median of an even list by nearest rank" {model_yield::rank {1.0 2.0 3.0 4.0} 0.5} 2.0 0
+refuses "yield run without sfdr_db" {model_yield::collect [yield_folder yield_nosfdr {tt_rng_0.0_sample_1 "" 0.1}]} "*no sfdr_db*"
+refuses "yield run without offset" {model_yield::collect [yield_folder yield_nooffset {tt_rng_0.0_sample_1 55.0 ""}]} "*no offset_lsb*"
+refuses "yield run with a garbled figure" {model_draw::worst_run [yield_folder yield_garbled {tt_rng_0.0_sample_1 nan 0.1}]} "*not a number*"
+refuses "yield without runs" {model_draw::worst_run [yield_folder yield_empty {}]} "*no sampled model runs*"
+file mkdir [file join $scratch yield_nolog tt_rng_0.0_sample_1]
+refuses "yield run without its log" {model_draw::worst_run [file join $scratch yield_nolog]} "*no command.log*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
