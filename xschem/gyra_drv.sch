@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 2020 570 0 0 {name=l69 lab=VDDD}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=Q}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l71 lab=QB}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MAN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MAN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {fast fall of A starts the make} 40 840 0 0 0.2 0.2 {}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=AM}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=B}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 lab=A}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MBN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MBN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {fast fall of B starts the make} 1640 840 0 0 0.2 0.2 {}
@@ -244,6 +244,22 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l117 lab=VDDD}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=B}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l119 lab=SN}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l120 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNQ W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pulls the falling latch node, so no keeper sets an edge} 40 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l121 lab=Q}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=CKB}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l123 lab=D}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l124 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNQB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pulls the falling latch node, so no keeper sets an edge} 440 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l125 lab=QB}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l126 lab=CKB}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l127 lab=DBB}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l128 lab=VSSD}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=DIN}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=CLK}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=SP}
