@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MAN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fast fall of A starts the make} 40 840 0 0 0.2 0.2 {}
+T {fast fall of A starts the make, 2 um to halve its threshold spread} 40 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l73 lab=A}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=Q}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 lab=VSSD}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MBN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fast fall of B starts the make} 1640 840 0 0 0.2 0.2 {}
+T {fast fall of B starts the make, 2 um to halve its threshold spread} 1640 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 lab=B}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=QB}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l91 lab=VSSD}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 2020 1200 0 0 {name=l120 lab=VDDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNQ W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pulls the falling latch node, so no keeper sets an edge} 40 1440 0 0 0.2 0.2 {}
+T {NMOS half of the pass gate, pulls the falling latch node so that no keeper times an edge} 40 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l121 lab=Q}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=CKB}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l123 lab=D}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 20 1500 0 0 {name=l124 lab=VSSD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNQB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pulls the falling latch node, so no keeper sets an edge} 440 1440 0 0 0.2 0.2 {}
+T {NMOS half of the pass gate, pulls the falling latch node so that no keeper times an edge} 440 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l125 lab=QB}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l126 lab=CKB}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l127 lab=DBB}

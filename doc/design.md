@@ -143,8 +143,8 @@ too, and it stays well inside the 1 us that the plan allows.
 ## Driver
 
 The driver follows the latch and low-crossing driver of the 130-nm DAC paper, section IV-C. A two-stage
-local clock buffer drives two PMOS pass gates, which write the true and complement data into a latch of
-weak keepers while CLK is low. A cross-coupled pair of NOR gates with weak series pull-ups lets each of its
+local clock buffer drives two pass gates, each a PMOS on CK beside an NMOS on CKB, which write the true and
+complement data into a latch of weak keepers while CLK is low. A cross-coupled pair of NOR gates with weak series pull-ups lets each of its
 outputs rise only after the other has fallen, which lowers the crossing of its own pair. The output
 inverters turn that into a high crossing at the switch gates, so both switches conduct for a moment and X
 stays put (make-before-break).
@@ -155,6 +155,16 @@ opens, the latch node that falls dumps its charge into its data node. In the fir
 inverter that makes DBB, so that charge slowed the complement side, and a falling bit came 2 ps after a
 rising one at the slow corners (doc/failures/drv-data-skew.md, doc/failures/drv-corner-edges.md).
 
+Both latch nodes are driven from the data inverters in both directions. A PMOS pass gate alone cannot pull
+a node below its own threshold, so in the first cut the keeper NMOS (0.42/0.15 um) finished every
+falling node. The kit scales the mismatch of so small an nfet_01v8 by about 4, which gives these keepers
+a σ(V_T) of 55 mV, and as each one timed one direction only, every driver had its own rise-fall
+asymmetry at the SP/SN crossing (20.6 ps σ at ss_cold). Each unary cell then moved up to about 3 fC
+more or less charge per on/off pair than the ideal step, and the mean over the 15 cells showed up as a DC
+offset of up to 0.2 LSB in the 1 mA tone (doc/failures/drv-keeper-switching-offset.md). The NMOS halves
+(MNQ and MNQB, 1/0.15 um) remove the keepers from the timing. MAN1 and MBN1, which start the make, are
+2 um wide, which halves their threshold spread.
+
 The output NMOS (1.7 um) sets the break edge, which must stay within 150 ps at ss and soft enough to keep
 the X dip small. The output PMOS (3.8 um, two fingers) sets the make edge. Note that X rises mostly
 because SP's edge couples into X through the switch that is still off, and the switch that is on carries
@@ -162,16 +172,17 @@ that rise over to SN. A faster make edge lifts X further, so this PMOS is no lar
 needs. The drv_tran bench loads each driver with the real unary cell (16 gyra_slice leaves on 16 unit
 sources, 10 fF of wire on each gate line) with an ideal bias at the 4 mA currents.
 
-| drv_tran bench, schematic (`signoff sim signoff/gyra.toml drv_tran --corner CORNER`, commit ab5b200) | tt | ss_cold | ss_hot | ff_split |
+| drv_tran bench, schematic (`signoff sim signoff/gyra.toml drv_tran --corner CORNER`, commit 578b85d) | tt | ss_cold | ss_hot | ff_split |
 |---|---|---|---|---|
-| CLK falling to SP/SN crossing | 0.348 ns | 0.545 ns | 0.493 ns | 0.261 ns |
-| Rising against falling bit | 0.10 ps | 0.18 ps | 0.15 ps | 0.07 ps |
-| Crossing, as a share of VDDD | 0.978 | 0.992 | 0.988 | 0.958 |
-| Worst 10–90 % edge at the switch gates (at most 150 ps) | 108 ps | 134 ps | 144 ps | 94 ps |
-| X excursion, down and up (at most 60 mV) | 33 / 45 mV | 21 / 59 mV | 23 / 55 mV | 52 / 61 mV |
-| Power per driver, clock share included | 55 uW | 43 uW | 44 uW | 70 uW |
+| CLK falling to SP/SN crossing | 0.320 ns | 0.499 ns | 0.458 ns | 0.240 ns |
+| Rising against falling bit | 0.07 ps | 0.11 ps | 0.10 ps | 0.05 ps |
+| Crossing, as a share of VDDD | 0.981 | 0.992 | 0.990 | 0.965 |
+| Worst 10–90 % edge at the switch gates (at most 150 ps) | 111 ps | 138 ps | 148 ps | 96 ps |
+| X excursion, down and up (at most 60 mV) | 30 / 45 mV | 20 / 58 mV | 21 / 55 mV | 45 / 62 mV |
+| Power per driver, clock share included | 59 uW | 46 uW | 48 uW | 75 uW |
 
-At ff_split X rises 61.2 mV, 1.2 mV over its budget. The earlier figures of this table (50 / 59 mV there)
+At ff_split X rises 61.7 mV, 1.7 mV over its budget (61.2 mV before the latch had its NMOS pass halves,
+commit ab5b200). The earlier figures of this table (50 / 59 mV there)
 came from a slice schematic that gave X 1.5 um² of junction. The drawn island is 0.695 um², so the same
 make edge lifts it further. The crossed-corner section below gives the attempts to close it, and the
 miss stands on the pending list. The cell's margins already allow for 60 mV of X, and at ff_split the
