@@ -23,7 +23,7 @@ SP(k+3) and SN(k+3). Binary bits 0 to 3 drive the cells of 1, 2, 4 and 8 units t
 | gyra_cell_b8 to b1 | xschem | the same switch fingers, the unused ones wired as dummies, and a cascode of w fingers |
 | gyra_cell_r | xschem | the replica's own 16-finger cascode |
 | gyra_bias | xschem | self-cascoded NMOS mirror legs on IREF, low-VT PMOS mirrors from VDDA, VBC replica |
-| gyra_drv | xschem | clock buffer, PMOS pass-gate latch with weak keepers, cross-coupled NOR stage, output inverters |
+| gyra_drv | xschem | clock buffer, latch of PMOS and NMOS pass gates with weak keepers, cross-coupled NOR stage, output inverters |
 | gyra_core, gyra | spice | array, 19 cells, replica cascode, estimated wire loads; 19 drivers and the bias |
 
 ## Unit source and matching
@@ -143,9 +143,9 @@ too, and it stays well inside the 1 us that the plan allows.
 ## Driver
 
 The driver follows the latch and low-crossing driver of the 130-nm DAC paper, section IV-C. A two-stage
-local clock buffer drives two pass gates, each a PMOS on CK beside an NMOS on CKB, which write the true and
-complement data into a latch of weak keepers while CLK is low. A cross-coupled pair of NOR gates with weak series pull-ups lets each of its
-outputs rise only after the other has fallen, which lowers the crossing of its own pair. The output
+local clock buffer drives two pass gates, each a PMOS on CK beside an NMOS on CKB, which write the true
+and complement data into a latch of weak keepers while CLK is low. A cross-coupled pair of NOR gates with
+weak series pull-ups lets each of its outputs rise only after the other has fallen, which lowers the crossing of its own pair. The output
 inverters turn that into a high crossing at the switch gates, so both switches conduct for a moment and X
 stays put (make-before-break).
 
@@ -182,8 +182,8 @@ sources, 10 fF of wire on each gate line) with an ideal bias at the 4 mA current
 | Power per driver, clock share included | 59 uW | 46 uW | 48 uW | 75 uW |
 
 At ff_split X rises 61.7 mV, 1.7 mV over its budget (61.2 mV before the latch had its NMOS pass halves,
-commit ab5b200). The earlier figures of this table (50 / 59 mV there)
-came from a slice schematic that gave X 1.5 um² of junction. The drawn island is 0.695 um², so the same
+commit ab5b200). The earlier figures of this table (50 / 59 mV there) came from a slice schematic that
+gave X 1.5 um² of junction. The drawn island is 0.695 um², so the same
 make edge lifts it further. The crossed-corner section below gives the attempts to close it, and the
 miss stands on the pending list. The cell's margins already allow for 60 mV of X, and at ff_split the
 switch keeps 187 mV beyond that.
@@ -360,6 +360,8 @@ zone-3 estimate, so none of the figures above depends on it.
 | fs_hot_low | 0.397 ns | 0.14 ps | 0.984 | 130 ps | 24 / 49 mV | yes |
 | sf_split | 0.312 ns | 0.09 ps | 0.963 | 104 ps | 49 / 55 mV | yes |
 | fs_split | 0.285 ns | 0.08 ps | 0.970 | 104 ps | 40 / 58 mV | yes |
+
+These driver runs are of the latch before it had its NMOS pass halves and have not been repeated since.
 
 The one miss is not caused by the crossing. The locked ff_split gives the same 52.4 / 61.2 mV today
 (`signoff sim signoff/gyra.toml drv_tran --corner ff_split`), and ss_cold gives 21 / 59.1 mV. The driver
