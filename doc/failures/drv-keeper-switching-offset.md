@@ -25,11 +25,12 @@ alone.
 |---|---|---|---|
 | MLN1, MLN2, latch keepers (0.42/0.15 um) | 55 mV | ±0.70, ±0.63 fC | ±0.04 fC |
 | MSP, MSN, the 16 switch fingers of one side together | 5.1 mV | ±0.32 fC | ±0.33 fC |
-| MAP2, MBP2, series pull-ups on B and A | 15 mV | ±0.19 fC | ±0.20 fC |
+| MAP2, MBP2, series pull-ups of A and B | 15 mV | ±0.19 fC | ±0.20 fC |
 | MON1, MON2, break pull-downs | 12.7 mV | ±0.13 fC | ±0.14 fC |
 | MAN1, MBN1, make pull-downs | 20 mV, now 11 mV | ±0.12, ±0.10 fC | ±0.06 fC |
-| every other device | | below 0.05 fC each | |
-| all devices, one cell (15-cell mean) | | 1.12 fC (0.29 fC) | 0.61 fC (0.16 fC) |
+| MNQ, MNQB, the new NMOS pass halves | 20 mV | | ±0.02 fC |
+| every other device | | below 0.05 fC each | not rerun |
+| sum for one cell (for the mean of 15 cells) | | 1.12 fC (0.29 fC) | 0.61 fC (0.16 fC) |
 
 The sum over the first cut's devices gives 19.5 ps of rise-fall spread per driver and 0.29 fC for the
 mean of 15 cells, against 20.6 ps and 0.27 fC in the model bench, so the table accounts for the offset.
