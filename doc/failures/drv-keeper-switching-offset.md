@@ -68,8 +68,9 @@ mismatch, and its source has not been found yet. The switch pair is the largest 
 switches conduct during the make-before-break overlap, and the one with the lower threshold takes more of
 the current at both edges, so its share does not cancel over a pair. Sample 7 is still the worst draw at
 −0.37 fC. By the ratio of its transistor-level tone (0.20 LSB at −0.70 fC) that is about 0.1 LSB of
-offset, against a budget of 0.05 LSB. Only ss_cold in the 1 mA range has been run with the new driver, so
-the other corners and the 4 mA range are still to be seen.
+offset, against a budget of 0.05 LSB. With the new driver the model bench also ran at ss_cold in the 4 mA
+range over the same 20 samples, and sfdr_db came out at 57.60 to 62.46 dBc, with the DC bin the largest
+spur in two of them. The other corners have not been run with it yet.
 
 The drv_tran bench keeps every budget of the driver at the four corners (design note) except X's rise at
 ff_split, which is 61.7 mV against 60 mV (61.2 mV in the first cut). The worst edge is 148 ps at ss_hot.
