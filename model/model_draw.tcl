@@ -104,7 +104,7 @@ proc model_draw::main {folder out} {
 
     # the model's record of that draw against the transistors'
     set status [catch {exec python3 [file join $root model model_figures.py] [file join $run model] \
-                           --compare [file join $out tone.dat] 2>@1} result]
+                           --compare [file join $out tone.dat] --levels [file join $run levels.dat] 2>@1} result]
     puts $result
     if {$status} { error "the model and the transistors disagree, or the comparison failed" }
 }

@@ -85,7 +85,7 @@ def figures(levels_path, folder):
     return 0
 
 
-def compare(folder, transistor_table):
+def compare(folder, transistor_table, levels_path=None):
     """The model's record against the transistor-level tone on the same codes."""
     model = tone_figures(folder, "record", MAKE_TONE_RECORD)
     table = read_table(transistor_table, ["time", "vdiff", "clk"])
@@ -93,7 +93,12 @@ def compare(folder, transistor_table):
     transistor = analyse(table["time"], table["vdiff"], table["clk"], codes, MAKE_TONE_RECORD)
     difference = model["sfdr_db"] - transistor["sfdr_db"]
     print(f"sfdr_tone_db = {model['sfdr_db']:.2f}")
+    print(f"sfdr_tone_spur_mhz = {model['spur_mhz']:.3f}")
     print(f"transistor_sfdr_db = {transistor['sfdr_db']:.2f}")
+    print(f"transistor_spur_mhz = {transistor['spur_mhz']:.3f}")
+    if levels_path:
+        print(f"offset_tone_lsb = {offset_lsb(model, levels_path):.4f}")
+        print(f"transistor_offset_lsb = {offset_lsb(transistor, levels_path):.4f}")
     print(f"difference_db = {difference:+.2f}")
     if not abs(difference) <= AGREEMENT_DB:
         print(f"model and transistors differ by more than {AGREEMENT_DB:.0f} dB", file=sys.stderr)
@@ -107,10 +112,12 @@ def main():
     parser.add_argument("folder", help="folder of the model run, as written by model/model_run.tcl")
     parser.add_argument("--compare", metavar="TABLE",
                         help="compare the record run with this transistor-level tone table instead")
+    parser.add_argument("--levels", metavar="LEVELS",
+                        help="with --compare, the transistor levels of the same draw, for both offsets")
     arguments = parser.parse_args()
     try:
         if arguments.compare:
-            return compare(arguments.folder, arguments.compare)
+            return compare(arguments.folder, arguments.compare, arguments.levels)
         if arguments.levels is None:
             raise InputError("give the transistor levels table")
         return figures(arguments.levels, arguments.folder)
