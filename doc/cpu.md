@@ -160,6 +160,44 @@ the 4 mA range, and the run took 139 s of wall time against 229 s beside the sam
 taken while other simulations shared the machine and carry about 30 % of noise between runs, so the counts
 of time points and iterations are the better guide.
 
+Only the settling tails need the 20 ps step, for about 2.5 ns after each of the pattern's four
+full-scale steps, and the plateaus between them only have to stay inside the band. We tried a time-step
+grid on the tails: a PWL source of its own with a corner every 20 ps from each stepping CLK falling edge
+to 2.5 ns after it, and the 100 ps maximum step elsewhere. ngspice lands a time point on every corner,
+but after each one it also drops to first order and restarts with a tenth of the corner interval, so a
+tail got about 510 points against 132 with the 20 ps step. Both decks ran at four corners (`signoff sim
+signoff/gyra.toml settle --corner tt,ss_cold,ss_hot,ff_split -j 2`, commit f22ee2b, extracted core),
+and the tt run of each was repeated by hand, both decks side by side, for a CPU time under the same load.
+
+| Settle on the extracted core | Corner | Time points | Run time | settle_ns | vbn_peak_mv |
+|---|---|---|---|---|---|
+| 20 ps maximum step (as it stood) | tt | 6347 | 319 CPU-s | 1.1691 | 0.2952 |
+| 20 ps grid on the tails, 100 ps maximum step | tt | 4015 | 249 CPU-s | 1.1826 (13.5 ps later) | 0.2970 |
+| 20 ps maximum step (as it stood) | ss_cold | 6343 | 317 s | 1.3955 | 0.2442 |
+| 20 ps grid on the tails | ss_cold | 3928 | 296 s | 1.4047 (9.2 ps later) | 0.2439 |
+| 20 ps maximum step (as it stood) | ss_hot | 6345 | 355 s | 1.3370 | 0.2568 |
+| 20 ps grid on the tails | ss_hot | 3921 | 263 s | 1.3385 (1.5 ps later) | 0.2567 |
+| 20 ps maximum step (as it stood) | ff_split | 6372 | 341 s | 1.0615 | 0.3957 |
+| 20 ps grid on the tails | ff_split | 4088 | 285 s | 1.0801 (18.6 ps later) | 0.4043 |
+| 50 ps grid on the tails, 100 ps maximum step | tt | 2700 | 206 CPU-s | 1.1813 (12.2 ps later) | 0.2947 |
+| 50 ps grid on the tails | ff_split | 2756 | 213 CPU-s | 1.0689 (7.4 ps later) | 0.4011 |
+
+The run times without a unit are the wall seconds of each ngspice run in the signoff runs, with one
+simulation on a core, and the grid's ran beside a heavier load (a load average of about 9 on 8 threads
+against 3 to 5). The grid saved 22 % of the CPU at tt, not half, and it moved the settling time at tt
+and ff_split by more than the 10 ps that a setting may move it, so it was not taken. The 20 ps grid
+leaves at most 11 ps between points on a tail. A corner every 50 ps leaves at most 26 ps and cuts the
+run to about 2700 time points. We ran it by hand at tt and ff_split only, on the grid run's decks with
+the grid changed, two runs side by side. It too moved tt by more than 10 ps and was not taken.
+
+The move is the old reading's own error. The figure is the last time point outside the band, and with a
+20 ps maximum step the tails' points sit on a 20 ps lattice, so the bench reads up to one step early, and
+at each corner all four steps read exactly the same time. The two decks' waveforms agree to 6 µV at the
+time points they share on the tails (the band is 784 µV), and interpolating the old deck's own points
+across the band edge puts the crossings at 1.180 to 1.182 ns at tt and 1.073 to 1.074 ns at ff_split,
+within 5 ps of the 20 ps grid's readings at every corner. The reference run above (reltol = 1e-4, 10 ps
+maximum step, on an earlier deck) gave 1.1789 ns at tt.
+
 ## INL and AC benches
 
 | Bench and setting (tt, 4 mA, sliced schematic) | CPU | Largest move |

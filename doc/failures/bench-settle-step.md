@@ -8,3 +8,8 @@ reltol = 1e-4 and a 10 ps maximum step gave 1.179 ns. A 10 ps step alone gives 1
 the tolerance, carried the error. The bench now runs with a 20 ps maximum step and trtol at 7, which reads
 1.169 ns at about the old cost. The settle row's limit is 4 ns, so no verdict changed, but the figures of
 the earlier sign-off runs (1.03 ns at tt, 1.29 ns at ss_cold) were low by about as much.
+
+The figure is still the last time point outside the band, so it can read up to one 20 ps step early.
+At tt all four steps read 1.169 ns, while interpolating across the band edge puts them at 1.180 to
+1.182 ns. A time-step grid on the tails, which we tried to save CPU, reads them there as well (CPU time of
+the benches, Settle and power benches).
