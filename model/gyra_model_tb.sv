@@ -22,6 +22,7 @@ module gyra_model_tb;
     string table_path;
     int    rows_file;
     real   end_ns;
+    bit    vdiff_only;
 
     function automatic void read_codes();
         int handle;
@@ -57,11 +58,15 @@ module gyra_model_tb;
             row_ps = 50;
         if (row_ps < 2 || row_ps % 2 != 0 || period_ps % (2 * row_ps) != 0)
             $fatal(1, "gyra_model_tb: row_ps %0d must be even and divide half of period_ps %0d", row_ps, period_ps);
+        vdiff_only = $test$plusargs("vdiff_only");
         read_codes();
         rows_file = $fopen(table_path, "w");
         if (rows_file == 0)
             $fatal(1, "gyra_model_tb: cannot write %s", table_path);
-        $fwrite(rows_file, "time vdiff clk v_outp v_outn\n");
+        if (vdiff_only)
+            $fwrite(rows_file, "time vdiff clk\n");
+        else
+            $fwrite(rows_file, "time vdiff clk v_outp v_outn\n");
         end_ns = (codes.size() + 1.5) * period_ps * 1e-3;
 
         fork
@@ -99,7 +104,10 @@ module gyra_model_tb;
         while ($realtime < end_ns) begin
             #0;
             now_ns = $realtime;
-            $fwrite(rows_file, "%.10e %.12e %0d %.12e %.12e\n", now_ns * 1e-9, vdiff, clk, v_outp, v_outn);
+            if (vdiff_only)
+                $fwrite(rows_file, "%.10e %.12e %0d\n", now_ns * 1e-9, vdiff, clk);
+            else
+                $fwrite(rows_file, "%.10e %.12e %0d %.12e %.12e\n", now_ns * 1e-9, vdiff, clk, v_outp, v_outn);
             #(row_ps * 1e-3);
         end
         $fclose(rows_file);

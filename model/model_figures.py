@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
-from sfdr import InputError, analyse, falling_edges, read_codes, read_table  # noqa: E402
+from sfdr import InputError, analyse, falling_edges, read_codes  # noqa: E402
 
 LEVEL_CODES = [round(255 * k / 31) for k in range(32)]
 TONE_RECORD = 1024
@@ -17,6 +17,28 @@ AGREEMENT_DB = 3.0
 
 # a level is read this far into the last period of its code, before the next code switches
 SETTLED_AT = 0.9
+
+
+# The model's tables run to 100k rows, so numpy parses them, to the same doubles as float().
+def read_table(path, wanted):
+    if not os.path.isfile(path):
+        raise InputError(f"no table {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as message:
+            raise InputError(f"{path} holds a line that is not a row of numbers ({message})")
+    if not names or len(data) == 0:
+        raise InputError(f"{path} holds no data")
+    for name in wanted:
+        if name not in names:
+            raise InputError(f"{path} has no column {name} (it has: {', '.join(names)})")
+    if data.shape[1] != len(names):
+        raise InputError(f"{path} has {data.shape[1]} values a row for {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise InputError(f"{path} holds a line that is not a row of numbers (a value is not finite)")
+    return {name: data[:, names.index(name)] for name in wanted}
 
 
 def read_run(folder, name):

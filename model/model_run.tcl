@@ -52,11 +52,11 @@ write_codes [file join $out tone.codes] [concat [lrange $tone end-15 end] $tone]
 # record of make tone: its whole code list, of which the last 256 codes are analysed
 file copy -force $record_codes [file join $out record.codes]
 
-# model runs
+# model runs, each writing only the columns that the figures read
 foreach run {levels tone record} {
     set log [file join $out $run.log]
     if {[catch {exec $binary +params=$params +codes=[file join $out $run.codes] \
-                    +out=[file join $out $run.dat] > $log 2>@1} message]} {
+                    +out=[file join $out $run.dat] +vdiff_only > $log 2>@1} message]} {
         fail "the $run run failed ($message), see $log"
     }
 }

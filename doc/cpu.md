@@ -278,3 +278,51 @@ the switching charge needs (chgtol, trap and device bypass were refused earlier 
 gmin stepping in every AC operating point (sample 2 in the 1 mA range, at tt and ss_cold), which costs
 about 170 iterations each. The model runner's tone run steps the model at 2 ps over 1024 samples and
 writes 8 MB of text, which is most of its time.
+
+### Transient time points and the runner's output
+
+On the run of tt, 1 mA, sample 1 the transient's accepted points fall as follows in each 5 ns cycle,
+counted from the start of the CLK pin's rise: about 22 in the first 0.7 ns (the pin's edge, the clock
+buffers and the latches), about 15 on the DIN ramps at 0.75 ns (tdec = 0.7 ns), one every 200 ps in the
+quiet stretches, and about 35 from the falling edge to 1.1 ns after it. Each corner of a PWL or pulse
+source is a breakpoint, after which ngspice restarts at a tenth of its step and at first order.
+
+We reran the transient of that run by hand from its own deck, with the DC and AC parts left out and the
+run's own DC and AC tables reused for the analysis and the model. The deck as it stood gave exactly the
+bench's 2925 iterations, 648 accepted and 131 rejected points. Pairs of rows ran side by side on a busy
+machine, so the iterations are the better guide to the work. "Smooth ramps" are DIN edges written as
+100 ps ramps of 3x² − 2x³ in time inside each DIN's B source, which set no breakpoints.
+
+| Transient setting, tt, 1 mA, sample 1 | Iterations | Accepted / rejected | CPU | Largest move |
+|---|---|---|---|---|
+| deck as it stood | 2925 | 648 / 131 | 66.1 s | reference |
+| DIN ramps 0.25 ns after the CLK pin crosses mid-supply, PWL | 2645 | 620 / 98 | 60.5 s | none to the printed digit, but races the latches at ss_cold |
+| the same with smooth ramps | 2561 | 557 / 119 | 58.4 s | none to the printed digit, but races the latches at ss_cold |
+| the same, the CLK pin as smooth ramps as well | 2613 | 419 / 151 | 58.0 s | sfdr_db 0.59 dB, probe_pair_charge_fc 0.22 fC, delay_u_ps 6.2 ps |
+| DIN at 0.25 ns, smooth ramps, trtol = 10 | 2486 | 516 / 117 | 59.1 s | sfdr_db 1.62 dB, probe_pair_charge_fc 0.39 fC |
+| DIN at 0.25 ns, smooth ramps, reltol = 2e-3 in the transient | 2070 | 467 / 71 | 46.9 s | sfdr_db 1.27 dB, delay_u_ps 9.6 ps, unary_cell_charge_worst_fc 0.44 fC |
+
+DIN at 0.25 ns after the pin moved nothing at tt, but at ss_cold it races the latches. In the set of
+12 (`signoff sim signoff/gyra.toml model --corner tt,ss_cold --at rng=0,1 --samples 2 -j 2`, the eight
+runs and the four without mismatch) every ss_cold run stopped with "the output current never crosses
+the middle of its step": at the third edge and at both skew edges the output followed DIN about 1.5 ns
+before CLK fell. The smooth ramps alone, with DIN tdec after CLK as before, saved little and moved the
+tone, in the six runs of the same set that finished before we stopped it:
+
+| Run | Iterations, deck as it stood | Smooth ramps at tdec | sfdr_db, as it stood | Smooth ramps at tdec |
+|---|---|---|---|---|
+| tt, 1 mA, sample 1 | 2925 | 2860 | 56.06 | 56.13 |
+| tt, 1 mA, sample 2 | 2993 | 2931 | 61.45 | 61.59 |
+| tt, 4 mA, sample 1 | 2921 | 2859 | 58.56 | 58.78 |
+| ss_cold, 1 mA, sample 1 | 2955 | 2768 | 51.28 | 50.56 |
+
+At tt the charges stayed within 0.0002 fC, but at ss_cold unary_pair_charge_fc moved by 0.10 fC and
+unary_cell_charge_fc by 0.05 fC, and sfdr_db moved by up to 0.72 dB against the 0.3 dB allowed. No transient setting was
+taken. The tone evidently reads the time grid around the falling edge at this level, so any setting
+that moves the points there has to pass the whole set.
+
+The model runner wrote five columns every 50 ps (8 MB for the tone run) and the figure script parsed
+them in a Python loop. The runner now asks the testbench for time, vdiff and clk alone (4 MB), and the
+script reads them with numpy, which gives the same doubles. On the tables of the set as it stood, at tt
+and at ss_cold in the 1 mA range (sample 1), every printed figure of the runner came out the same, and
+the runner took 7.1 and 7.5 CPU-s against 9.2 and 9.2 s in the set.

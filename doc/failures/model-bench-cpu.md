@@ -55,6 +55,22 @@ takes about 60 iterations a code in two of the three draws we ran, against 18 at
 | guesses on VBN and VBC (taken) | 1561 | 310 (gmin stepping once) | |
 | the same, switch gates held during the sweep | 1132 | 200 | |
 
+## The transient's time points
+
+About 40 % of the transient's points fell on the CLK rise and the DIN ramps, where only the drivers
+move. Moving DIN to 0.25 ns after the CLK pin, so that its points fall among the CLK rise's, took the
+transient at tt in the 1 mA range from 2925 to 2645 iterations with no figure moved, and smooth DIN
+ramps without breakpoints took it to 2561. At ss_cold, though, DIN that early races the latches: the
+output followed DIN about 1.5 ns before CLK fell at three of the eight edges, and every ss_cold run of
+the set stopped. With DIN tdec after CLK as before, the smooth ramps saved only about 2 % of the
+iterations and moved sfdr_db by up to 0.72 dB at ss_cold. A clock with smooth edges, trtol = 10 and
+reltol = 2e-3 in the transient each moved sfdr_db by 0.6 to 1.6 dB on the tt run. None was taken (CPU
+note).
+
+The model runner wrote five columns every 50 ps (8 MB for the tone), and the figure script parsed them
+in a Python loop. It now writes only time, vdiff and clk, and the script reads them with numpy, which
+gives the same figures in about 2 CPU-s less a run.
+
 ## What is left
 
 With the two guesses a run takes about 78 CPU-s on a quiet machine (estimated in the CPU note), against 92 before and the 45 CPU-s that CI needs. The transient is now more than half of a run,
