@@ -325,4 +325,6 @@ The model runner wrote five columns every 50 ps (8 MB for the tone run) and the 
 them in a Python loop. The runner now asks the testbench for time, vdiff and clk alone (4 MB), and the
 script reads them with numpy, which gives the same doubles. On the tables of the set as it stood, at tt
 and at ss_cold in the 1 mA range (sample 1), every printed figure of the runner came out the same, and
-the runner took 7.1 and 7.5 CPU-s against 9.2 and 9.2 s in the set.
+the runner took 7.1 and 7.5 CPU-s against 9.2 and 9.2 s in the set. Over the whole set of 12, rerun
+with the new runner, every figure and every transient count came out the same, and the runner took
+67 CPU-s against 86 (5.6 s a run against 7.2).
