@@ -258,10 +258,21 @@ proc measure::settling {columns codes period vddd} {
         set final [measure::at $times $vdiff $stop]
         set base [measure::at $times $probe $start]
         set last $start
+        set outside {}
         foreach t $times v $vdiff p $probe {
             if {$t < $start} continue
             if {$t > $stop} break
-            if {abs($v - $final) > $band} { set last $t }
+            set error [expr {abs($v - $final)}]
+            if {$error > $band} {
+                set last $t
+                set outside [list $t $error]
+            } elseif {[llength $outside]} {
+                # band edge between the last point outside and this one, so that the figure does not
+                # move with the time step
+                lassign $outside t_out e_out
+                set last [expr {$t_out + ($t - $t_out) * ($e_out - $band) / ($e_out - $error)}]
+                set outside {}
+            }
             if {abs($p - $base) > $worst_move} { set worst_move [expr {abs($p - $base)}] }
         }
         lappend worst_time [expr {$last - $start}]

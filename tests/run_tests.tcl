@@ -144,6 +144,26 @@ foreach {order taus} {first {0.3e-9 0.2e-9} last {0.2e-9 0.3e-9}} {
     check "settling, slower step $order" {lindex [measure::settling $columns $codes 5e-9 1.8] 0} [expr {0.3e-9 * log(510)}] 5e-12
     check "VBN move, $order" {lindex [measure::settling $columns $codes 5e-9 1.8] 1} 0.1e-3 1e-9
 }
+
+# settling read between coarse time points: the band's edge lies between two points 50 ps apart
+# Each clock fall gets a point 1 ps before it, so that the edges themselves are sharp.
+set times {0 5e-9 7.499e-9 7.5e-9 10e-9 12.499e-9 12.5e-9 15e-9 17.499e-9 17.5e-9}
+for {set j 1} {17.5e-9 + $j * 50e-12 <= 47.5e-9 + 1e-15} {incr j} { lappend times [expr {17.5e-9 + $j * 50e-12}] }
+foreach fall {22.5e-9 27.5e-9 32.5e-9 37.5e-9 42.5e-9 47.5e-9} { lappend times [expr {$fall - 1e-12}] }
+set rows {}
+foreach t [lsort -real $times] {
+    set clk [expr {$t >= 5e-9 && fmod($t, 5e-9) < 2.4995e-9 ? 1.8 : 0.0}]
+    if {$t <= 17.5e-9} {
+        set v 0.0
+    } elseif {$t < 32.5e-9} {
+        set v [expr {$full * (1 - exp(-($t - 17.5e-9) / 0.3e-9))}]
+    } else {
+        set v [expr {$full * exp(-($t - 32.5e-9) / 0.3e-9)}]
+    }
+    lappend rows [list $t $v $clk 0.7]
+}
+set path [write_table [file join $scratch settle_coarse.dat] {time vdiff clk vbn} $rows]
+check "settling between coarse points" {lindex [measure::settling [measure::table $path {time vdiff clk vbn}] $codes 5e-9 1.8] 0} [expr {0.3e-9 * log(510)}] 2e-12
 refuses "settling with fewer edges than codes" {measure::settling $columns [lrepeat 20 0] 5e-9 1.8} "*conversion edges*"
 
 # output impedance: an RC of known value in place of the core, run in ngspice

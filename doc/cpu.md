@@ -198,6 +198,22 @@ across the band edge puts the crossings at 1.180 to 1.182 ns at tt and 1.073 to 
 within 5 ps of the 20 ps grid's readings at every corner. The reference run above (reltol = 1e-4, 10 ps
 maximum step, on an earlier deck) gave 1.1789 ns at tt.
 
+So the figure now interpolates across the band's edge (measure::settling), and the bench takes the 50 ps
+grid. Both decks were then run through signoff at all four corners with the driver of commit 578b85d and
+the interpolating figure, against the 20 ps maximum step:
+
+| Corner | 20 ps maximum step | 50 ps grid on the tails | Move |
+|---|---|---|---|
+| tt | 1.1577 ns, VBN 0.2972 mV | 1.1611 ns, VBN 0.2975 mV | +3.4 ps |
+| ss_cold | 1.3642 ns, 0.2457 mV | 1.3639 ns, 0.2450 mV | −0.3 ps |
+| ss_hot | 1.3132 ns, 0.2577 mV | 1.3162 ns, 0.2563 mV | +3.0 ps |
+| ff_split | 1.0612 ns, 0.4017 mV | 1.0662 ns, 0.4085 mV | +5.0 ps |
+
+No settling time moves by more than 5 ps, so the grid is taken. Its CPU at tt was 206 CPU-s by hand against
+319 CPU-s for the 20 ps step, and the CI run's CPU table gives the four runs on a quiet machine. Note that
+the interpolated figure reads about 10 ps later than the old one at every corner, because the old one
+took the last point outside the band.
+
 ## INL and AC benches
 
 | Bench and setting (tt, 4 mA, sliced schematic) | CPU | Largest move |

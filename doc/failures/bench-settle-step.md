@@ -12,4 +12,6 @@ the earlier sign-off runs (1.03 ns at tt, 1.29 ns at ss_cold) were low by about 
 The figure is still the last time point outside the band, so it can read up to one 20 ps step early.
 At tt all four steps read 1.169 ns, while interpolating across the band edge puts them at 1.180 to
 1.182 ns. A time-step grid on the tails, which we tried to save CPU, reads them there as well (CPU time of
-the benches, Settle and power benches).
+the benches, Settle and power benches). The figure now
+interpolates across the band's edge, and the bench samples the tails with a 50 ps time-step grid, which
+reads within 5 ps of the 20 ps maximum step at every corner at about two thirds of its CPU.
