@@ -194,3 +194,73 @@ flow and CPU time, and a transistor-level tone showed a distortion that no budge
        half of them have their drains crossed, so their charges cancel in pairs.
      - ``make tone`` (both ranges at tt, with the ideal limit of the record beside each figure) and
        the glitch bench, recorded in the tone note. The model's sfdr rows come later.
+
+Fourth review
+-------------
+
+When the specification's parts stood, the plan gained the drawn macro, the switching offset and the
+model in CI. Findings R8 to R11 belong to the drawn macro, which is not built yet, so their fixes are
+still to come and their last column says what covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R8
+     - Both circuit faults of gyra.toml patch xschem/gyra_drv.sch. Once gyra.toml lists the drawn macro,
+       every bench simulates the driver's extraction, which never reads the schematic, so neither
+       fault would be caught.
+     - breaks the specification (with the macro)
+     - A slip in a drawn block goes into its drawing and its schematic together, with a build that
+       remakes both. Comes with the drawn macro.
+     - Not built yet. Today gyra.toml simulates the driver's schematic, and the faults check of the
+       CI run catches both faults (zout, and the new own row sfdr_nominal).
+   * - R9
+     - benches/inl.sp instantiates gyra_bias and gyra_core in a wrapper of its own. With gyra listed
+       alone, signoff supplies only the flat extraction of gyra, so all 48 INL runs would be void.
+     - blocks a row (with the macro)
+     - Decks instantiate gyra only, and the INL sweep drives T and B with CLK low. Comes with the drawn
+       macro.
+     - Not built yet. Today the leaves are listed, so the wrapper's cells are defined.
+   * - R10
+     - The drivers' NMOS are tapped to VSSD and the bias and array to VSSA in one substrate, so the
+       extracted macro would join VSSA and VSSD and fail LVS.
+     - blocks a row (with the macro)
+     - A deep n-well with a p-well tapped to VSSD under the drivers, or Magic's isolated-substrate
+       layer. Comes with the drawn macro.
+     - Not built yet: LVS of the macro's configuration.
+   * - R11
+     - A capacitance-only extraction makes CLK one node, so a 1 ps skew check reads 0 ps for any
+       drawing.
+     - weakens a test (with the macro)
+     - CLK, SP and SN delays from an RC extraction of those nets, or an Elmore sum over the drawn
+       widths. Comes with the drawn macro.
+     - Not built yet: the layout note's clock and line figures.
+   * - R12
+     - The CPU table asked 40 CPU-s of a model run whose transient alone took 39 to 51 s, and at the
+       measured figures the model's rows would have brought CI to about 105 minutes on 2 cores.
+     - misses the CI budget
+     - The model bench joins signoff/gyra.toml, and its planted fault reruns only the own row
+       sfdr_nominal (tt without mismatch, two runs). Starting guesses on VBN and VBC alone (the 29
+       guesses cost 80 % of every operating point), a runner that writes only what the figures read,
+       and a 50 ps time-step grid on the settle bench's tails with the settling time interpolated at
+       the band's edge. A model run still takes about 75 CPU-s against the 45 s of the table, because
+       every transient setting that cut time points moved the tone (CPU note).
+     - The README's CPU table from the 2-core CI run in a clean clone (@CIRUN@).
+   * - R13
+     - Over 20 samples at ss_cold in the 1 mA range the model put one draw at 48.96 dBc, DC largest, and
+       the transistors agreed (49.68 dBc, 0.20 LSB of offset, of which the static currents give 0.02).
+       The model shared one on/off charge over the fifteen unary cells.
+     - misses a limit
+     - Runs with every unary cell switched alone on those draws showed each cell's on/off charge
+       following its driver's SP/SN rise-fall asymmetry, and block runs of one driver found the latch
+       keepers timing every falling latch node (70 % of the variance). The latch got NMOS pass halves,
+       which took one driver's asymmetry from 20.6 to 8.0 ps rms at ss_cold. The model gives every unary
+       cell its own rise and fall delay from its own crossings. The bias's m copies were ruled out.
+     - ``make sfdr_yield`` (@YIELD@) and ``make sfdr_draw`` (@DRAW@), in the model note. The
+       switching offset's 0.05 LSB budget is not met yet (pending list).
