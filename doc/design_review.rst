@@ -262,5 +262,6 @@ still to come and their last column says what covers them today.
        keepers timing every falling latch node (70 % of the variance). The latch got NMOS pass halves,
        which took one driver's asymmetry from 20.6 to 8.0 ps rms at ss_cold. The model gives every unary
        cell its own rise and fall delay from its own crossings. The bias's m copies were ruled out.
-     - ``make sfdr_yield`` (@YIELD@) and ``make sfdr_draw`` (@DRAW@), in the model note. The
-       switching offset's 0.05 LSB budget is not met yet (pending list).
+     - ``make sfdr_yield`` (all 160 draws at 55.51 dBc or more, commit 11b1b94) and ``make sfdr_draw``
+       (the worst draw: transistors 59.37 dBc, model 55.35 dBc, 4.02 dB apart against 3), in the model
+       note. The switching offset's 0.05 LSB budget and the draw's 3 dB are not met yet (pending list).

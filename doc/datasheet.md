@@ -141,6 +141,25 @@ ideal limit of 60.08 dBc, and the model agrees with both within 0.3 dB. signoff 
 rows as met on the schematic, because the bias and the drivers have no layout. The model rows run
 outside CI, so they stand on the pending list with these figures.
 
+## SFDR over mismatch
+
+The sfdr rows hold four fixed-seed samples. `make sfdr_yield` runs the model bench over 20 samples at every
+corner in both ranges (160 runs on commit 11b1b94, model, extracted core):
+
+| Corner | 1 mA: worst, median | 4 mA: worst, median | Largest tone offset |
+|---|---|---|---|
+| tt | 60.41, 62.30 dBc | 62.28, 62.34 dBc | 0.057 LSB |
+| ss_cold | 55.51, 61.67 dBc | 57.43, 62.32 dBc | 0.101 LSB |
+| ss_hot | 57.70, 62.26 dBc | 59.80, 62.34 dBc | 0.079 LSB |
+| ff_split | 60.58, 62.30 dBc | 62.29, 62.35 dBc | 0.057 LSB |
+
+All 160 draws hold 54 dBc, the worst by 1.51 dB. The offset is the DC bin, which is the largest spur on
+the weakest draws. On the worst draw (ss_cold, 1 mA, sample 7) a transistor-level tone through the same
+deck (`make sfdr_draw`, extracted core) reads 59.37 dBc with −0.050 LSB of offset, where the model reads
+55.35 dBc with −0.102 LSB, so the model overstates the offset there by about a factor of two and misses
+its 3 dB agreement on the safe side (model note). Both the plan's 0.05 LSB offset budget and that
+agreement stand on the pending list.
+
 ## Plots
 
 ![Code ramp and 16-code pattern at tt, 4 mA](ramp.png)

@@ -111,23 +111,9 @@ hold leaves 85.1 LSB of fundamental: 0.20 LSB of offset gives 49.6 dBc.
 
 ## Rows
 
-`make model_rows` ran the model bench at every corner in both ranges with the four fixed-seed samples of
-the rows (32 runs, 92 CPU-s each on average on commit 1082fc1). The table is the same 32 runs on commit
-aeda45e, with each unary cell's own rise and fall delays (`signoff sim benches/model/gyra_model.toml model
---corner tt,ss_cold,ss_hot,ff_split --at rng=0,1`). Each cell gives the worst and the best sample, 4 mA
-first.
-
-| Figure (limit) | tt | ss_cold | ss_hot | ff_split |
-|---|---|---|---|---|
-| sfdr, 4 mA (at least 50 dBc, stretch 54) | 58.56 to 62.39 | 52.12 to 62.32 | 56.32 to 62.36 | 62.26 to 62.41 |
-| sfdr, 1 mA | 56.06 to 62.46 | 51.28 to 60.97 | 55.99 to 62.43 | 61.85 to 62.48 |
-| model_error, 4 mA (at most 0.2 LSB) | 0.0102 to 0.0036 | 0.0035 to 0.0006 | 0.0077 to 0.0054 | 0.0249 to 0.0143 |
-| model_error, 1 mA | 0.0018 to 0.0010 | 0.0018 to 0.0010 | 0.0017 to 0.0011 | 0.0027 to 0.0012 |
-
-Both rows are met everywhere, and the stretch row misses twice (ss_cold, sample 1, in both ranges).
-Sample 1 is the weakest at every corner, and its largest spur is the DC bin (offset_lsb −0.047 to
-−0.165). The rows run outside CI, so they stand on the pending list with these figures. The model's
-planted fault (the SN pull-up at L = 1.5 um) still reads 25.21 dBc at tt in the 4 mA range.
+The rows sfdr, sfdr_stretch and model_error run in CI with the rest of signoff/gyra.toml, four fixed-seed
+samples at every corner in both ranges, and the own row sfdr_nominal runs the bench at tt without
+mismatch for the model's planted fault. @ROWS@
 
 ## Switching offset over 20 draws
 
@@ -156,6 +142,55 @@ of the transistors' 0.20 LSB over the tone, so the rest does not come from any o
 The skew edges show an excess of the same sign on that draw (−0.70 fC a cell against −0.46 fC alone),
 which points at a charge that depends on how many drivers switch together. The model does not hold that
 yet, and the 54 dBc yield stays at 16 of 20 draws.
+
+The cause was in the drivers, and the latch now has NMOS pass halves (drv-keeper-switching-offset
+failure note). On the same 20 draws the model's worst sfdr_db went from 48.96 to 54.45 dBc with the
+shared charge. With the new latch and each cell's own delays, `make sfdr_yield` ran the model bench over
+20 samples at every corner in both ranges (160 runs on commit 11b1b94, six at a time):
+
+| Corner, range | Worst sfdr_db (sample) | Median | Best | Below 54 dBc | Largest offset |
+|---|---|---|---|---|---|
+| tt, 1 mA | 60.41 dBc (16) | 62.30 | 62.60 | 0 | 0.057 LSB |
+| tt, 4 mA | 62.28 dBc (9) | 62.34 | 62.46 | 0 | 0.035 LSB |
+| ss_cold, 1 mA | 55.51 dBc (7) | 61.67 | 62.60 | 0 | 0.101 LSB |
+| ss_cold, 4 mA | 57.43 dBc (7) | 62.32 | 62.45 | 0 | 0.081 LSB |
+| ss_hot, 1 mA | 57.70 dBc (7) | 62.26 | 62.55 | 0 | 0.079 LSB |
+| ss_hot, 4 mA | 59.80 dBc (7) | 62.34 | 62.42 | 0 | 0.061 LSB |
+| ff_split, 1 mA | 60.58 dBc (8) | 62.30 | 62.56 | 0 | 0.057 LSB |
+| ff_split, 4 mA | 62.29 dBc (10) | 62.35 | 62.43 | 0 | 0.024 LSB |
+
+Every one of the 160 draws holds 54 dBc, the worst by 1.51 dB. The switching offset itself still reaches
+0.101 LSB on the worst draw against the plan's 0.05 LSB, which stands on the pending list. model_err_lsb
+stays at 0.026 LSB or less over all 160 runs. A model run took 105 CPU-s on average there, on a machine
+running eight simulations at once.
+
+### The worst draw on the transistors
+
+The script of `make sfdr_draw` (model/model_draw.tcl) ran a transistor-level tone on the worst of the
+160 draws (ss_cold, 1 mA, sample 7; we started it on that run before the yield had finished, and the
+finished yield kept it as its worst) through that run's own deck, header and netlist, with its DC, AC and edge analyses replaced by the record
+of `make tone` (307 codes, of which the last 256 are analysed), and compared the model's run of the same
+record. The tone took 2050 CPU-s.
+
+| Same draw, record of `make tone` | sfdr | Largest spur | Offset |
+|---|---|---|---|
+| transistors | 59.37 dBc | 71.1 MHz | −0.050 LSB |
+| model, each cell's delays from its own crossings | 55.35 dBc | DC | −0.102 LSB |
+| model, each cell's charge from its lone on/off run (30 more edges) | 59.16 dBc | DC | −0.066 LSB |
+
+The model misses by 4.02 dB, beyond the 3 dB it must hold, and on the safe side: the transistors are
+better than the model on this draw. The third line comes from a run in which every unary cell switched
+alone on and off on the same draw. Put into the model as each cell's rise-fall difference, its lone
+charges bring the model within 0.22 dB. So the model's mechanism holds, and what falls short is the cheap
+estimate of each cell's charge from its SP/SN crossings. With the new latch the crossings' asymmetry has
+shrunk to about 8 ps rms, and what is left of each cell's charge no longer follows them (correlation 0.45
+in the skew edges and 0.63 in the lone edges on this draw, against 0.85 to 0.93 with the first latch).
+The rest follows the switch pair's own threshold mismatch, which shares the current during the
+make-before-break overlap unevenly at both edges and so leaves charge behind in every pair
+(drv-keeper-switching-offset failure note). The lone runs would cost about 150 CPU-s more a model run,
+which the CI budget does not hold, so they are not in the bench, and the miss stands on the pending list
+with these three attempts (a charge shared by the 15 cells, each cell's own crossings, each cell's lone
+charge).
 
 ## The model against the transistors
 
