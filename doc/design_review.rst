@@ -26,7 +26,7 @@ First review
      - Switched impedance of at least 200 kohm at 100 MHz per unary cell, nominal INL of at most
        0.1 LSB, skew of at most 2 ps, and the zero-order-hold droop counted in the budget.
      - The zout bench prints the switched impedance (zout_switched_kohm) beside its row.
-       The sfdr rows run the real-number model outside CI (`make model_rows`), 50.90 dBc at worst.
+       The sfdr rows run the real-number model in CI, 60.76 dBc at worst in the run of commit 9bec080.
    * - F2
      - With about 0.15 pF of source drain capacitance per unary cell there is no zone-3 plateau
        below about 1.3 GHz, and eq. 16 and eq. 24 of the 130-nm DAC paper ask for opposite
@@ -251,7 +251,7 @@ still to come and their last column says what covers them today.
        and a 50 ps time-step grid on the settle bench's tails with the settling time interpolated at
        the band's edge. A model run still takes about 75 CPU-s against the 45 s of the table, because
        every transient setting that cut time points moved the tone (CPU note).
-     - The README's CPU table from the 2-core CI run in a clean clone (@CIRUN@).
+     - The README's CPU table from the 2-core CI run in a clean clone (commit 9bec080: 104.8 minutes and 206 CPU-minutes, over the 100-minute bound, on the pending list).
    * - R13
      - Over 20 samples at ss_cold in the 1 mA range the model put one draw at 48.96 dBc, DC largest, and
        the transistors agreed (49.68 dBc, 0.20 LSB of offset, of which the static currents give 0.02).

@@ -24,29 +24,31 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 ## Results
 
-The transistor and decoder figures below are from the sign-off run of `taskset -c 0,1 bash .ci/run` in a
-clean clone of commit 32ebfc9 (2026-12-20, 2 cores), with gyra_core extracted from its drawing
-(capacitance only) and the bias and drivers as schematics. The tone figures are from `make tone` on the
-benches of commit ab5b200, with the same extracted core. The model rows come from `make model_rows` on
-commit 1082fc1, which runs the model bench outside CI (model note). The datasheet (doc/datasheet.md)
-gives every row with its minimum, typical and maximum, and the design note every row at every corner.
+The figures below are from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
+9bec080 (2026-12-21, 2 cores), with gyra_core extracted from its drawing (capacitance only), the bias
+and the drivers as schematics, and the model's parameters from the model bench on the same netlists. The
+tone figures are from `make tone` on the benches of commit ab5b200 (the earlier latch). The datasheet
+(doc/datasheet.md) gives every row with its minimum, typical and maximum, and the model note the SFDR
+yield over 160 draws and the transistor tone on the worst of them.
 
 | Row (limit) | tt, 4 mA | tt, 1 mA | worst other corner | Source |
 |---|---|---|---|---|
-| function, worst level error against the endpoint line (at most 1 LSB) | 0.044 LSB | 0.095 LSB | 0.094 LSB (ff_split, 1 mA) | extracted |
-| full_scale, the same against the ideal line of the range (at most 1 LSB, own row) | 0.033 LSB | 0.437 LSB | 0.558 LSB (ff_split, 1 mA) | extracted |
-| ramp_steps, worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.041 LSB | 0.086 LSB | 0.088 LSB (ff_split, 1 mA) | extracted |
-| inl, nominal (at most 0.8 LSB) | 0.0001 LSB | 0.0001 LSB | 0.0004 LSB (ss_hot, 4 mA) | extracted |
-| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB, stretch 0.5) | 0.116 LSB | 0.217 LSB | | extracted |
-| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 1.17 ns | | 1.40 ns (ss_cold) | extracted |
-| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.7 dB | | −72.4 dB (ff_split) | extracted |
-| psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −73.2 dB | | −68.9 dB (ss_hot) | extracted |
+| function, worst level error against the endpoint line (at most 1 LSB) | 0.053 LSB | 0.109 LSB | 0.094 LSB (ff_split, 1 mA) | extracted |
+| full_scale, the same against the ideal line of the range (at most 1 LSB, own row) | 0.050 LSB | 0.454 LSB | 0.558 LSB (ff_split, 1 mA) | extracted |
+| ramp_steps, worst ramp step against the mean step (at most 0.1 LSB, own row) | 0.040 LSB | 0.086 LSB | 0.088 LSB (ff_split, 1 mA) | extracted |
+| inl, nominal (at most 0.8 LSB) | 0.00005 LSB | 0.00021 LSB | 0.00015 LSB (ff_split, 1 mA) | extracted |
+| inl_mismatch, worst of 20 fixed-seed samples (at most 0.8 LSB, stretch 0.5) | 0.115 LSB | 0.217 LSB | | extracted |
+| settle, full-scale step to 0.5 LSB from CLK falling (at most 4 ns) | 1.16 ns | | 1.36 ns (ss_cold) | extracted |
+| psrr_vdda, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.7 dB | | −72.5 dB (ff_split) | extracted |
+| psrr_vddd, worst of 20 samples, DC to 100 MHz (at most −40 dB) | −72.5 dB | | −69.7 dB (ss_hot) | extracted |
 | zout, unary cell at 100 MHz (at least 20 kohm) | 54.3 kohm | | 51.6 kohm (ss_hot) | extracted |
-| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.51 mW | 3.51 mW | | extracted |
-| tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 59.82 dBc | 59.53 dBc | | extracted |
-| sfdr from the model, worst of 4 samples (at least 50 dBc, stretch 54) | 60.39 dBc | 56.27 dBc | 50.90 dBc (ss_cold, 1 mA) | model, outside CI |
-| model_error, worst of 4 samples (at most 0.2 LSB) | 0.0102 LSB | 0.0018 LSB | 0.0249 LSB (ff_split, 4 mA) | model, outside CI |
-| model against the transistor-level tone at tt (within 3 dB) | +0.24 dB | −0.27 dB | | model and extracted |
+| power_4ma and power_1ma, both supplies and IREF (at most 20 and 9 mW) | 9.52 mW | 3.51 mW | | extracted |
+| tone near 96 MHz, first Nyquist zone (budget 54 dBc; ideal limit of the record 60.08 dBc) | 59.82 dBc | 59.53 dBc | | extracted, earlier latch |
+| sfdr from the model, worst of 4 samples (at least 50 dBc, stretch 54) | 62.29 dBc | 61.67 dBc | 60.76 dBc (ss_cold, 1 mA, sample 2) | model |
+| model_error, worst of 4 samples (at most 0.2 LSB) | 0.0086 LSB | 0.0015 LSB | 0.0221 LSB (ff_split, 4 mA, sample 3) | model |
+| sfdr_nominal, tt without mismatch (at least 50 dBc, own row) | 62.36 dBc | 62.39 dBc | | model |
+| sfdr over 20 samples at every corner, `make sfdr_yield` (plan budget 54 dBc) | 62.28 dBc | 60.41 dBc | 55.51 dBc (ss_cold, 1 mA, sample 7) | model, commit 11b1b94 |
+| worst draw on the transistors against the model, `make sfdr_draw` (within 3 dB) | | 59.37 against 55.35 dBc | −4.02 dB (ss_cold, 1 mA, sample 7) | extracted and model |
 | logic_fails and reset_unknowns (none) | 0 and 0 | | | RTL in Icarus |
 | route_violations (none), slack_slow and slack_fast (at least 0) | 0 | | 0.120 ns (slow), 0.079 ns (fast) | routed netlist |
 
@@ -54,7 +56,7 @@ signoff marks every transistor row "met on the schematic", because the bias and 
 layout. The decoder's 19 outputs leave their flops directly and reach the drivers 1.12 to 1.36 ns after
 CLK rising at the slow corner (a spread of 24 ps) and 0.38 to 0.46 ns at the fast corner (8 ps), each
 loaded with 2.6 fF, the DIN input of one driver. The
-settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.40 mV at
+settle bench prints VBN's peak move in a full-scale step beside its figure: 0.30 mV at tt and 0.41 mV at
 worst (ff_split), against the plan's 0.1 mV. The move is a spike of less than 0.5 ns, and at every
 sampling instant of the run VBN is within 0.037 mV of its final value at every corner (design note). The
 amplitude stands on the pending list. The switched impedance, 15/|Y(240) − Y(0)| at 100 MHz, is
@@ -77,15 +79,13 @@ reasons, are listed in signoff/pending.
 
 ### Release
 
-`signoff run --release` was tried on both configurations, and neither may be released yet.
-signoff/gyra_core.toml ended SIGNOFF FAIL, held back by zout_core: the row is met at every corner on
-the extracted core, but its bench also holds the bias and the drivers, which are not drawn, so signoff
-counts it as met on the schematic only. signoff/gyra.toml, run on eight cores on the code of commit
-32ebfc9 (26.5 minutes), ended SIGNOFF FAIL, held back by sfdr and model_error, whose model bench runs
-outside CI and is therefore not in that configuration. Its other 18 rows and both faults passed. The
-project's own open rows (core_cs_capacitance, vbn_kick, drv_x_rise and fault_model) would hold a release
-back as well. The model's fault itself is caught: `make model_fault` passed (the patched copy read
-21.98 to 36.97 dBc in all 32 runs), outside CI.
+`signoff run --release` was last tried on the code of commit 32ebfc9, and neither configuration could be
+released then: signoff/gyra_core.toml was held back by zout_core, which is met at every corner on the
+extracted core but counted as met on the schematic because its bench holds the undrawn bias and drivers,
+and signoff/gyra.toml by sfdr and model_error, whose bench ran outside CI. It was not rerun for this
+change. The model's rows are now in signoff/gyra.toml, and what would hold a release back is zout_core
+and the open rows of signoff/pending: the drawn macro, which is not built, and the plan's budgets
+core_cs_capacitance, vbn_kick, drv_x_rise, switching_offset and sfdr_draw.
 
 ## Getting started
 
@@ -123,37 +123,34 @@ patch, rsync, numpy and Icarus from Debian where they are missing, and stops wit
 the other EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 32ebfc9 (the CI run of that commit), with an empty
-HOME and nothing beside the clone, took 1:19:27 (79.5 minutes) of wall time and 153 CPU-minutes (8940 s
-user, 251 s system), and ended SIGNOFF OPEN on both configurations with exit 0. `make test` alone took
-4767 s. The fault check of `make model_fault` ran on four to six other cores for its first 45 minutes,
-and a `signoff run --release` for five minutes after that. All 286 transistor-level values equal those of the run of commit f72069d before
-it (80.5 minutes, 159 CPU-minutes). The CPU note (doc/cpu.md) records every bench setting that we
-compared.
+`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9bec080 (the CI run of that commit), with an empty
+HOME and nothing beside the clone, took 1:44:48 (104.8 minutes) of wall time and 206 CPU-minutes (12065 s user, 268 s system),
+and ended SIGNOFF PASS on signoff/gyra.toml and SIGNOFF OPEN on signoff/gyra_core.toml with exit 0. That is over the 100 minutes that a 2-core run may take, and over the 90 minutes that the model's
+rows were to fit in, so it stands on the pending list (ci_two_cores). For its first four minutes one other
+simulation (the worst-draw tone of `make sfdr_draw`) ran on another core, and for five minutes more a
+single ngspice run of the worst draw's lone-switching check; the rest of the run had the machine to itself.
+The faults check of gyra.toml took 232 s and passed all three faults.
+The CPU note (doc/cpu.md) records every bench setting that we compared.
 
-| Item (2-core CI run of 32ebfc9, wall time of each run on its own core) | Runs | Per run | Total |
+| Item (2-core CI run of 9bec080, wall time of each run on its own core) | Runs | Per run | Total |
 |---|---|---|---|
-| levels (4 corners × 2 ranges) | 8 | 9.8 min | 79 min |
+| levels (4 corners × 2 ranges) | 8 | 10.8 min | 86 min |
+| model (4 samples × 4 corners × 2 ranges, and sfdr_nominal at tt in both ranges) | 34 | 86 s | 49 min |
 | inl (8 nominal, 40 samples) | 48 | 26 s | 21 min |
-| psrr (20 samples × 4 corners) | 80 | 14 s | 19 min |
-| settle (4 corners) | 4 | 4.8 min | 19 min |
-| power (2 ranges) | 2 | 2.0 min | 4.1 min |
-| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 11 s | 1.4 min |
-| flow (the decoder through the stock flow, and OpenSTA at two corners) | 1 | 2.2 min | 2.2 min |
-| logic and reset (Icarus) | 2 | 32 s and 0.3 s | 0.5 min |
-| faults of gyra.toml (zout, and the logic fault's flow run) | 2 | | 2.4 min |
-| gyra_core.toml (DRC, LVS, extraction and two layout faults), builds with the model's compile, script tests | | | about 5 min |
-| whole run, CPU time | | | 153 CPU-min |
+| psrr (20 samples × 4 corners) | 80 | 15 s | 20 min |
+| settle (4 corners) | 4 | 2.7 min | 11 min |
+| power (2 ranges) | 2 | 2.2 min | 4.4 min |
+| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 12 s | 1.6 min |
+| flow (the decoder through the stock flow, and OpenSTA at two corners) | 1 | 2.3 min | 2.3 min |
+| logic and reset (Icarus) | 2 | 32 s and 0.5 s | 0.5 min |
+| faults of gyra.toml (zout, the model's sfdr_nominal, and the logic fault's flow run) and gyra_core.toml (DRC, LVS, extraction, zout_core and two layout faults), builds and script tests | | | about 9 min |
+| whole run, CPU time | | | 206 CPU-min |
 
-The model bench does not run in CI. `make model_rows` ran its 32 runs of commit 1082fc1 in 9.6 minutes
-on six cores and 49 CPU-minutes (92 CPU-s a run), and its planted fault would add as many again, which
-together would take a 2-core CI run to about 130 minutes.
-
-The sign-off run of commit 5dd5108 took 267 CPU-minutes. The levels runs came down from about 20.5 to
-11.3 minutes each with the digital decoder clock, a breakpoint on every decoder event, trtol at 7 and a
-single alignment run, and the INL sweeps took a third less analysis time with the drivers left out of
-the DC sweep. The settle runs now take a 20 ps step, which costs about what the digital clock saved
-there. A PSRR run spends about 8 s reading and expanding the kit's models and the netlist.
+Against the run of commit 32ebfc9 (79.5 minutes, 153 CPU-minutes), the model bench adds its 34 runs and
+the fault's two, the settle runs take about half as long with the time-step grid on their tails, and the
+levels runs took 10.8 minutes each against 9.8. The model bench itself was cut from about 92 to about 86 CPU-s a
+run by two starting guesses in place of 29 and a runner that writes less, and every setting that cut the
+transient's time points moved the tone by 0.2 to 1.6 dB (CPU note).
 
 ## Layout of the project
 

@@ -76,47 +76,47 @@ the core is drawn. "Model" means the real-number model with its parameters from 
 netlist at the same corner and sample. The decoder's rows come from its RTL in Icarus and from its
 routed netlist at the slow and fast Liberty corners.
 
-The transistor and decoder figures come from the sign-off run of `taskset -c 0,1 bash .ci/run` in a
-clean clone of commit 32ebfc9 (values.csv of signoff/gyra.toml and signoff/gyra_core.toml). The model
-rows come from `make model_rows` on commit 1082fc1, which runs the same rows with the model bench outside
-CI, because a model run takes 70 to 100 CPU-s. scripts/datasheet_table.tcl made the table from those
-values.csv files.
+Every figure comes from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
+9bec080 (values.csv of signoff/gyra.toml and signoff/gyra_core.toml), the model rows included.
+scripts/datasheet_table.tcl made the table from those values.csv files.
 
 | Row | Range | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| function_typical | 1 mA | 0.0948 | 0.0948 | 0.0948 | ≤ 1.0 | LSB | extracted core |
-| function_typical | 4 mA | 0.0439 | 0.0439 | 0.0439 | ≤ 1.0 | LSB | extracted core |
-| function | 1 mA | 0.0801 | 0.0948 | 0.0948 | ≤ 1.0 | LSB | extracted core |
-| function | 4 mA | 0.0356 | 0.0439 | 0.0474 | ≤ 1.0 | LSB | extracted core |
-| inl | 1 mA | 0.0001 | 0.00012 | 0.00028 | ≤ 0.8 | LSB | extracted core |
-| inl | 4 mA | 5e-05 | 5e-05 | 0.00035 | ≤ 0.8 | LSB | extracted core |
-| inl_mismatch | 1 mA | 0.06468 | 0.133 | 0.217 | ≤ 0.8 | LSB | extracted core |
-| inl_mismatch | 4 mA | 0.04363 | 0.07102 | 0.1155 | ≤ 0.8 | LSB | extracted core |
-| settle | 4 mA | 1.062 | 1.169 | 1.395 | ≤ 4.0 | ns | extracted core |
-| psrr_vdda | 4 mA | -73.56 | -72.82 | -72.35 | ≤ -40 | dB | extracted core |
-| psrr_vddd | 4 mA | -80.5 | -73.87 | -68.85 | ≤ -40 | dB | extracted core |
+| function_typical | 1 mA | 0.109 | 0.109 | 0.109 | ≤ 1.0 | LSB | extracted core |
+| function_typical | 4 mA | 0.0531 | 0.0531 | 0.0531 | ≤ 1.0 | LSB | extracted core |
+| function | 1 mA | 0.0801 | 0.109 | 0.109 | ≤ 1.0 | LSB | extracted core |
+| function | 4 mA | 0.0366 | 0.0531 | 0.0531 | ≤ 1.0 | LSB | extracted core |
+| inl | 1 mA | 0.0001 | 0.00021 | 0.00021 | ≤ 0.8 | LSB | extracted core |
+| inl | 4 mA | 5e-05 | 5e-05 | 0.00013 | ≤ 0.8 | LSB | extracted core |
+| inl_mismatch | 1 mA | 0.06476 | 0.133 | 0.217 | ≤ 0.8 | LSB | extracted core |
+| inl_mismatch | 4 mA | 0.03496 | 0.07102 | 0.1153 | ≤ 0.8 | LSB | extracted core |
+| settle | 4 mA | 1.066 | 1.161 | 1.364 | ≤ 4.0 | ns | extracted core |
+| psrr_vdda | 4 mA | -73.58 | -72.84 | -72.51 | ≤ -40 | dB | extracted core |
+| psrr_vddd | 4 mA | -77.29 | -74.02 | -69.72 | ≤ -40 | dB | extracted core |
 | zout | 4 mA | 51.64 | 54.31 | 54.31 | ≥ 20 | kohm | extracted core |
-| sfdr | 1 mA | 50.9 | 61.44 | 62.48 | ≥ 50 | dBc | model |
-| sfdr | 4 mA | 53.66 | 62.31 | 62.41 | ≥ 50 | dBc | model |
-| model_error | 1 mA | 0.001 | 0.0014 | 0.0027 | ≤ 0.2 | LSB | model |
-| model_error | 4 mA | 0.0006 | 0.00725 | 0.0249 | ≤ 0.2 | LSB | model |
-| power_4ma | 4 mA | 9.508 | 9.508 | 9.508 | ≤ 20 | mW | extracted core |
-| power_1ma | 1 mA | 3.506 | 3.506 | 3.506 | ≤ 9 | mW | extracted core |
-| inl_stretch | 1 mA | 0.06468 | 0.133 | 0.217 | ≤ 0.5 (stretch) | LSB | extracted core |
-| inl_stretch | 4 mA | 0.04363 | 0.07102 | 0.1155 | ≤ 0.5 (stretch) | LSB | extracted core |
-| sfdr_stretch | 1 mA | 50.9 | 61.44 | 62.48 | ≥ 54 (stretch) | dBc | model |
-| sfdr_stretch | 4 mA | 53.66 | 62.31 | 62.41 | ≥ 54 (stretch) | dBc | model |
+| sfdr | 1 mA | 60.76 | 62.34 | 62.6 | ≥ 50 | dBc | model |
+| sfdr | 4 mA | 62.29 | 62.37 | 62.46 | ≥ 50 | dBc | model |
+| model_error | 1 mA | 0.001 | 0.0013 | 0.0018 | ≤ 0.2 | LSB | model |
+| model_error | 4 mA | 0.0016 | 0.0059 | 0.0221 | ≤ 0.2 | LSB | model |
+| power_4ma | 4 mA | 9.518 | 9.518 | 9.518 | ≤ 20 | mW | extracted core |
+| power_1ma | 1 mA | 3.51 | 3.51 | 3.51 | ≤ 9 | mW | extracted core |
+| inl_stretch | 1 mA | 0.06476 | 0.133 | 0.217 | ≤ 0.5 (stretch) | LSB | extracted core |
+| inl_stretch | 4 mA | 0.03496 | 0.07102 | 0.1153 | ≤ 0.5 (stretch) | LSB | extracted core |
+| sfdr_stretch | 1 mA | 60.76 | 62.34 | 62.6 | ≥ 54 (stretch) | dBc | model |
+| sfdr_stretch | 4 mA | 62.29 | 62.37 | 62.46 | ≥ 54 (stretch) | dBc | model |
 | logic_fails |  | 0 | 0 | 0 | ≤ 0 | count | RTL |
 | reset_unknowns |  | 0 | 0 | 0 | ≤ 0 | count | RTL |
 | route_violations |  | 0 | 0 | 0 | ≤ 0 | count | routed netlist |
 | slack_slow |  | 0.1201 | 0.1201 | 0.1201 | ≥ 0 | ns | routed netlist |
 | slack_fast |  | 0.0785 | 0.0785 | 0.0785 | ≥ 0 | ns | routed netlist |
-| full_scale_typical | 1 mA | 0.4374 | 0.4374 | 0.4374 | ≤ 1.0 | LSB | extracted core |
-| full_scale_typical | 4 mA | 0.0333 | 0.0333 | 0.0333 | ≤ 1.0 | LSB | extracted core |
-| full_scale | 1 mA | 0.1174 | 0.4374 | 0.5578 | ≤ 1.0 | LSB | extracted core |
-| full_scale | 4 mA | 0.0333 | 0.0333 | 0.4624 | ≤ 1.0 | LSB | extracted core |
-| ramp_steps | 1 mA | 0.0719 | 0.0862 | 0.0879 | ≤ 0.1 | LSB | extracted core |
-| ramp_steps | 4 mA | 0.0337 | 0.0405 | 0.0454 | ≤ 0.1 | LSB | extracted core |
+| full_scale_typical | 1 mA | 0.4543 | 0.4543 | 0.4543 | ≤ 1.0 | LSB | extracted core |
+| full_scale_typical | 4 mA | 0.0499 | 0.0499 | 0.0499 | ≤ 1.0 | LSB | extracted core |
+| full_scale | 1 mA | 0.1166 | 0.4543 | 0.558 | ≤ 1.0 | LSB | extracted core |
+| full_scale | 4 mA | 0.0499 | 0.0499 | 0.4627 | ≤ 1.0 | LSB | extracted core |
+| ramp_steps | 1 mA | 0.072 | 0.0857 | 0.0879 | ≤ 0.1 | LSB | extracted core |
+| ramp_steps | 4 mA | 0.034 | 0.0398 | 0.0431 | ≤ 0.1 | LSB | extracted core |
+| sfdr_nominal | 1 mA | 62.39 | 62.39 | 62.39 | ≥ 50 | dBc | model |
+| sfdr_nominal | 4 mA | 62.36 | 62.36 | 62.36 | ≥ 50 | dBc | model |
 | zout_core | 4 mA | 51.64 | 54.31 | 54.31 | ≥ 20 | kohm | extracted core |
 
 | Row | What it measures |
@@ -134,12 +134,11 @@ values.csv files.
 | logic_fails, reset_unknowns | wrong levels of the decoder around the model, and unknown decoder outputs after reset |
 | route_violations, slack_slow, slack_fast | the decoder's routed netlist at the slow and fast Liberty corners, 5 % derate |
 
-Every row is met. The stretch rows, which gate nothing, are met for INL and missed for SFDR at ss_cold in
-sample 1 (50.90 and 53.66 dBc against 54). The transistor-level tone of `make tone` at tt (extracted
+Every row is met, the stretch rows too. The transistor-level tone of `make tone` at tt (extracted
 core, no mismatch) reads 59.82 dBc at 4 mA and 59.53 dBc at 1 mA on its 256-sample record, against an
 ideal limit of 60.08 dBc, and the model agrees with both within 0.3 dB. signoff reports the transistor
-rows as met on the schematic, because the bias and the drivers have no layout. The model rows run
-outside CI, so they stand on the pending list with these figures.
+rows as met on the schematic, because the bias and the drivers have no layout. The tone of `make tone` was
+run with the earlier latch and has not been rerun with the present one.
 
 ## SFDR over mismatch
 

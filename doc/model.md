@@ -113,7 +113,10 @@ hold leaves 85.1 LSB of fundamental: 0.20 LSB of offset gives 49.6 dBc.
 
 The rows sfdr, sfdr_stretch and model_error run in CI with the rest of signoff/gyra.toml, four fixed-seed
 samples at every corner in both ranges, and the own row sfdr_nominal runs the bench at tt without
-mismatch for the model's planted fault. @ROWS@
+mismatch for the model's planted fault. In the 2-core CI run of commit 9bec080 the 32 sampled runs read
+60.76 dBc at worst (ss_cold, 1 mA, sample 2), so sfdr and its stretch row are met everywhere, and
+model_error reads 0.0221 LSB at worst (ff_split, 4 mA, sample 3). sfdr_nominal reads 62.39 dBc at 1 mA and
+62.36 dBc at 4 mA.
 
 ## Switching offset over 20 draws
 
@@ -214,6 +217,7 @@ cells alone read −52.4 dBc against −52.6 dBc.
 
 ## Run time
 
-A model run itself takes 4 to 8 CPU-s (three simulations and the figures). The model bench around it
-takes 70 to 100 CPU-s, most of it in the whole-netlist transient, which is why its rows run outside CI
-(doc/failures/model-bench-cpu.md).
+A model run itself takes about 5 CPU-s (three simulations and the figures). The model bench around it
+took 74 CPU-s of ngspice on average in the CI run of commit 9bec080, most of it in the whole-netlist
+transient, whose time points the switching charge needs (doc/failures/model-bench-cpu.md). Its 34 runs
+in CI and the two of its planted fault take about 48 CPU-minutes.
