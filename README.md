@@ -26,10 +26,11 @@ falling edge, so the outputs move at CLK falling. I(IOUTP) is code × I_LSB and 
 
 The figures below are from the sign-off run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
 9bec080 (2026-12-21, 2 cores), with gyra_core extracted from its drawing (capacitance only), the bias
-and the drivers as schematics, and the model's parameters from the model bench on the same netlists. The
-tone figures are from `make tone` on the benches of commit ab5b200 (the earlier latch). The datasheet
-(doc/datasheet.md) gives every row with its minimum, typical and maximum, and the model note the SFDR
-yield over 160 draws and the transistor tone on the worst of them.
+and the drivers as schematics, IREF from a 100 µA source with 10 Mohm across it, and the model's
+parameters from the model bench on the same netlists. The tone figures are from `make tone` on the
+benches of commit ab5b200 (the earlier latch). The datasheet (doc/datasheet.md) gives every row with its
+minimum, typical and maximum, and the model note the SFDR yield over 160 draws and the transistor tone on
+the worst of them.
 
 | Row (limit) | tt, 4 mA | tt, 1 mA | worst other corner | Source |
 |---|---|---|---|---|

@@ -44,8 +44,10 @@ every figure here is untrimmed.
 | Capacitance on each output, pad and bench | | 2 | | pF |
 
 Every figure was simulated with this load, which holds each output within 0.2 V of VDDA at 4 mA and
-within 50 mV at 1 mA. A larger output swing was not simulated. The decoder's outputs must reach the drivers between 0.2 and 1.5 ns after CLK rising, which
-its routed netlist holds with a 5 % derate (below).
+within 50 mV at 1 mA, and with IREF sunk from a 100 µA source with 10 Mohm across it, which adds about
+0.08 % to the reference (design note, Bias); the full-scale figures below hold with that source. A
+larger output swing was not simulated. The decoder's outputs must reach the drivers between 0.2 and
+1.5 ns after CLK rising, which its routed netlist holds with a 5 % derate (below).
 
 ## Transfer function and timing
 
