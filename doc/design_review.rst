@@ -251,7 +251,7 @@ still to come and their last column says what covers them today.
        and a 50 ps time-step grid on the settle bench's tails with the settling time interpolated at
        the band's edge. A model run still takes about 75 CPU-s against the 45 s of the table, because
        every transient setting that cut time points moved the tone (CPU note).
-     - The README's CPU table from the 2-core CI run in a clean clone (commit 9bec080: 104.8 minutes and 206 CPU-minutes, over the 100-minute bound, on the pending list).
+     - The README's CPU table from the 2-core CI run in a clean clone (commit 9ee6832: 102.7 minutes and 201 CPU-minutes, over the 100-minute bound, on the pending list).
    * - R13
      - Over 20 samples at ss_cold in the 1 mA range the model put one draw at 48.96 dBc, DC largest, and
        the transistors agreed (49.68 dBc, 0.20 LSB of offset, of which the static currents give 0.02).

@@ -124,33 +124,34 @@ patch, rsync, numpy and Icarus from Debian where they are missing, and stops wit
 the other EDA tools is absent.
 Plots need gnuplot (Debian's gnuplot-nox).
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9bec080 (the CI run of that commit), with an empty
-HOME and nothing beside the clone, took 1:44:48 (104.8 minutes) of wall time and 206 CPU-minutes (12065 s user, 268 s system),
-and ended SIGNOFF PASS on signoff/gyra.toml and SIGNOFF OPEN on signoff/gyra_core.toml with exit 0. That is over the 100 minutes that a 2-core run may take, and over the 90 minutes that the model's
-rows were to fit in, so it stands on the pending list (ci_two_cores). For its first four minutes one other
-simulation (the worst-draw tone of `make sfdr_draw`) ran on another core, and for five minutes more a
-single ngspice run of the worst draw's lone-switching check; the rest of the run had the machine to itself.
-The faults check of gyra.toml took 232 s and passed all three faults.
+`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 9ee6832 (the CI run of that commit), with an empty
+HOME and nothing beside the clone, took 1:42:40 (102.7 minutes) of wall time and 201 CPU-minutes (11655 s
+user, 408 s system), and ended SIGNOFF PASS on signoff/gyra.toml and SIGNOFF OPEN on signoff/gyra_core.toml
+with exit 0. Its spec table gives the same figures as the run of 9bec080 that the Results give; the
+commits between the two change documents only. That is over the 100 minutes that a 2-core run may take, and over
+the 90 minutes that the model's rows were to fit in, so it stands on the pending list (ci_two_cores). Beside it
+the machine ran only a few seconds of `duplicates` at its start and short reads of its log. The run of 9bec080 took 104.8 minutes and
+206 CPU-minutes, with one other simulation beside it for nine minutes.
 The CPU note (doc/cpu.md) records every bench setting that we compared.
 
-| Item (2-core CI run of 9bec080, wall time of each run on its own core) | Runs | Per run | Total |
+| Item (2-core CI run of 9ee6832, wall time of each run on its own core, read from the file times in each run folder) | Runs | Per run | Total |
 |---|---|---|---|
-| levels (4 corners × 2 ranges) | 8 | 10.8 min | 86 min |
-| model (4 samples × 4 corners × 2 ranges, and sfdr_nominal at tt in both ranges) | 34 | 86 s | 49 min |
-| inl (8 nominal, 40 samples) | 48 | 26 s | 21 min |
+| levels (4 corners × 2 ranges) | 8 | 11.0 min | 87 min |
+| model (4 samples × 4 corners × 2 ranges, and sfdr_nominal at tt in both ranges) | 34 | 83 s | 48 min |
+| inl (8 nominal, 40 samples) | 48 | 21 s | 19 min |
 | psrr (20 samples × 4 corners) | 80 | 15 s | 20 min |
-| settle (4 corners) | 4 | 2.7 min | 11 min |
-| power (2 ranges) | 2 | 2.2 min | 4.4 min |
-| zout (4 in gyra.toml, 4 in gyra_core.toml) | 8 | 12 s | 1.6 min |
-| flow (the decoder through the stock flow, and OpenSTA at two corners) | 1 | 2.3 min | 2.3 min |
-| logic and reset (Icarus) | 2 | 32 s and 0.5 s | 0.5 min |
-| faults of gyra.toml (zout, the model's sfdr_nominal, and the logic fault's flow run) and gyra_core.toml (DRC, LVS, extraction, zout_core and two layout faults), builds and script tests | | | about 9 min |
-| whole run, CPU time | | | 206 CPU-min |
+| settle (4 corners) | 4 | 2.1 min | 8.5 min |
+| power (2 ranges) | 2 | 2.1 min | 4.1 min |
+| zout (4 corners in gyra.toml) | 4 | 17 s | 1.1 min |
+| flow (the decoder through the stock flow, and OpenSTA at two corners) | 1 | 2.4 min | 2.4 min |
+| logic and reset (Icarus) | 2 | 32 s and under 1 s | 0.5 min |
+| faults of gyra.toml (187 s) and the whole of gyra_core.toml (DRC, extraction, LVS, zout_core and two layout faults, about 2.5 min), builds and script tests | | | about 10 min |
+| whole run, CPU time | | | 201 CPU-min |
 
 Against the run of commit 32ebfc9 (79.5 minutes, 153 CPU-minutes), the model bench adds its 34 runs and
 the fault's two, the settle runs take about half as long with the time-step grid on their tails, and the
-levels runs took 10.8 minutes each against 9.8. The model bench itself was cut from about 92 to about 86 CPU-s a
-run by two starting guesses in place of 29 and a runner that writes less, and every setting that cut the
+levels runs took 10.8 minutes each in the run of 9bec080 and 11.0 in that of 9ee6832 against 9.8. The
+model bench itself was cut from about 92 to about 86 CPU-s a run (83 s in the run of 9ee6832) by two starting guesses in place of 29 and a runner that writes less, and every setting that cut the
 transient's time points moved the tone by 0.2 to 1.6 dB (CPU note).
 
 ## Layout of the project
